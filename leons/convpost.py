@@ -1,0 +1,274 @@
+# ------------------------------------------------------------------------------
+# convpost.py  figures of the whole-converter run
+# ------------------------------------------------------------------------------
+"""Reads the waveform table that benches/conv.sp writes and prints its figures.
+
+Run by signoff after the deck, in the run folder ($SIGNOFF_DIR), or by hand:
+python3 -m leons.convpost [conv.raw]
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .decimate import DecimatorError, sinc2
+
+OSR            = 32
+SETTLE_LSB     = 0.1
+GAIN_TOLERANCE = 0.05
+DECISION_FLOOR = 3e-3
+PATH_GAINS     = (3.0, 12.0)
+COLUMNS = ("time", "vdd", "vrefp", "vrefn", "vcm", "i_vdd", "i_vrefp", "i_vrefn", "i_vcm",
+           "clk", "drdy", "flag", "d5", "d4", "d3", "d2", "d1", "d0", "vin",
+           "trkt", "trk", "s1", "s2", "clkc", "rdy", "outp", "topd", "v1d", "v2d",
+           *(f"botd{group}" for group in range(7)))
+
+
+class ConvError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+def read_table(path):
+    """Columns of an ngspice binary raw file, or of a wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise ConvError(f"{path}: {error.strerror}") from None
+    names, rows = (_read_raw if data.startswith(b"Title:") else _read_text)(path, data)
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise ConvError(f"{path}: missing columns {', '.join(missing)}")
+    if not np.all(np.isfinite(rows)):
+        raise ConvError(f"{path}: a value is not finite")
+    if len(rows) < 2:
+        raise ConvError(f"{path}: no waveform rows")
+    table = {name: rows[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(table["time"]) < 0):
+        raise ConvError(f"{path}: time runs backwards")
+    return table
+
+
+def _read_text(path, data):
+    lines = [line for line in data.decode(errors="replace").split("\n") if line.strip()]
+    if not lines:
+        raise ConvError(f"{path}: empty file")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise ConvError(f"{path}: a row holds a value that is not a number") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise ConvError(f"{path}: rows do not all have {len(names)} values (truncated file?)")
+    return names, rows
+
+
+def _read_raw(path, data):
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise ConvError(f"{path}: raw file without binary data")
+    lines = head.decode(errors="replace").split("\n")
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    if fields.get("Flags", "").strip() != "real":
+        raise ConvError(f"{path}: raw data must be real")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ConvError(f"{path}: raw header lacks its sizes") from None
+    # ngspice writes a vector as v(name) or i(name) after its type
+    names = [re.sub(r"^[vi]\((.*)\)$", r"\1", line.split()[1]) for line in lines if line.startswith("\t")]
+    if len(names) != count:
+        raise ConvError(f"{path}: raw header names {len(names)} of {count} variables")
+    if len(body) != 8 * count * points:
+        raise ConvError(f"{path}: {len(body)} bytes of data where {8 * count * points} were expected (truncated file?)")
+    return names, np.frombuffer(body, dtype="<f8").reshape(points, count)
+
+
+# ------------------------------------------------------------------------------
+# Waveform helpers
+# ------------------------------------------------------------------------------
+def crossings(time, wave, level, rising=True):
+    above = wave > level
+    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def at(table, name, moment):
+    return float(np.interp(moment, table["time"], table[name]))
+
+
+def logic_level(table, name, moment):
+    return at(table, name, moment) > at(table, "vdd", moment) / 2
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def conversions(table, half):
+    """(sampling edge, DRDY rise, code) of every conversion, in order."""
+    time = table["time"]
+    clock = crossings(time, table["clk"], half)
+    ready = crossings(time, table["drdy"], half)
+    found = []
+    for start, end in zip(clock, np.append(clock[1:], time[-1])):
+        inside = ready[(ready > start) & (ready < end)]
+        if len(inside) != 1:
+            raise ConvError(f"the conversion sampled at {start * 1e9:.1f} ns gave {len(inside)} DRDY rises")
+        middle = (inside[0] + end) / 2
+        code = sum(logic_level(table, f"d{bit}", middle) << bit for bit in range(6))
+        found.append((start, inside[0], code, logic_level(table, "flag", middle)))
+    return found
+
+
+def function_error(table, found, lsb):
+    """Largest difference between the decimated codes and the decimated input, in LSB."""
+    codes = np.array([code for _, _, code, _ in found]) - 32
+    sampled = np.array([at(table, "vin", start) for start, _, _, _ in found]) / lsb
+    try:
+        return float(np.max(np.abs(sinc2(codes, OSR) - sinc2(sampled, OSR))))
+    except DecimatorError as error:
+        raise ConvError(f"{len(found)} conversions: {error}") from None
+
+
+def settling(table, found, lsb):
+    """Longest time from the rise of TRK until every bottom plate follows the input and the top plates meet, within 0.1 LSB."""
+    time, half = table["time"], float(np.mean(table["vdd"])) / 2
+    starts = crossings(time, table["trk"], half)
+    clock = [start for start, _, _, _ in found]
+    worst = 0.0
+    for begin in starts:
+        later = [edge for edge in clock if edge > begin]
+        if not later:
+            continue
+        window = (time >= begin) & (time <= later[0])
+        error = np.abs(table["topd"][window])
+        for group in range(7):
+            error = np.maximum(error, np.abs(table[f"botd{group}"][window] - table["vin"][window]))
+        outside = np.flatnonzero(error > SETTLE_LSB * lsb)
+        if len(outside) and outside[-1] == len(error) - 1:
+            raise ConvError(f"tracking from {begin * 1e9:.1f} ns had not settled by the next sampling edge")
+        if len(outside):
+            last, moments = outside[-1], time[window]
+            span = error[last] - error[last + 1]
+            fraction = (error[last] - SETTLE_LSB * lsb) / span if span > 0 else 1.0
+            worst = max(worst, moments[last] + fraction * (moments[last + 1] - moments[last]) - begin)
+    return worst
+
+
+def power(table, first, last):
+    """Mean power from VDD plus the magnitude of each reference rail's, between two sampling edges.
+
+    A rail that takes charge back (VREFN) still costs its source that energy, so
+    every reference rail counts with its magnitude.
+    """
+    time = table["time"]
+    window = (time >= first) & (time <= last)
+    span = last - first
+
+    def mean(name):
+        return np.trapezoid(table[name][window] * table["i_" + name][window], time[window]) / span
+
+    return mean("vdd") + sum(abs(mean(rail)) for rail in ("vrefp", "vrefn", "vcm"))
+
+
+def fitted_zero(before, after, shared):
+    """b of after = b before + (1 - b) shared, fitted over every conversion."""
+    before, after, shared = map(np.asarray, (before, after, shared))
+    spread = np.sum((before - shared) ** 2)
+    if spread == 0:
+        raise ConvError("the integrator states never differ from the residue, so b can't be fitted")
+    return float(np.sum((after - shared) * (before - shared)) / spread)
+
+
+def sharing(table, half):
+    """b of each sharing step fitted from the voltages just before and after S1 and S2."""
+    time, guard = table["time"], 0.5e-9
+    s1_on, s1_off = crossings(time, table["s1"], half), crossings(time, table["s1"], half, rising=False)
+    s2_on, s2_off = crossings(time, table["s2"], half), crossings(time, table["s2"], half, rising=False)
+    steps = min(len(s1_on), len(s1_off), len(s2_on), len(s2_off))
+    if steps < 2:
+        raise ConvError(f"only {steps} complete sharing steps")
+    residue = [at(table, "topd", moment - guard) for moment in s1_on[:steps]]
+    v1_before = [at(table, "v1d", moment - guard) for moment in s1_on[:steps]]
+    v1_after = [at(table, "v1d", moment + guard) for moment in s1_off[:steps]]
+    top = [at(table, "topd", moment - guard) for moment in s2_on[:steps]]
+    v2_before = [at(table, "v2d", moment - guard) for moment in s2_on[:steps]]
+    v2_after = [at(table, "v2d", moment + guard) for moment in s2_off[:steps]]
+    return fitted_zero(v1_before, v1_after, residue), fitted_zero(v2_before, v2_after, top)
+
+
+def decision_misses(table, half):
+    """Decisions whose side differs from the sign of top + 3 V1 + 12 V2 by more than the allowed gain error."""
+    time = table["time"]
+    ready = crossings(time, table["rdy"], half)
+    misses = 0
+    for strobe in crossings(time, table["clkc"], half):
+        later = ready[ready > strobe]
+        if not len(later):
+            continue
+        states = [at(table, name, strobe) for name in ("topd", "v1d", "v2d")]
+        total = states[0] + PATH_GAINS[0] * states[1] + PATH_GAINS[1] * states[2]
+        margin = GAIN_TOLERANCE * (PATH_GAINS[0] * abs(states[1]) + PATH_GAINS[1] * abs(states[2])) + DECISION_FLOOR
+        if abs(total) > margin and (total > 0) != logic_level(table, "outp", later[0] + 0.2e-9):
+            misses += 1
+    return misses
+
+
+def track_gap(table, half):
+    """Shortest delay from the fall of TRKT to the fall of TRK."""
+    time = table["time"]
+    top = crossings(time, table["trkt"], half, rising=False)
+    bottom = crossings(time, table["trk"], half, rising=False)
+    gaps = [bottom[bottom > edge][0] - edge for edge in top if np.any(bottom > edge)]
+    if not gaps:
+        raise ConvError("no fall of TRK follows a fall of TRKT")
+    return min(gaps)
+
+
+def figures(table):
+    half = float(np.mean(table["vdd"])) / 2
+    lsb = 2 * float(np.mean(table["vrefp"] - table["vrefn"])) / 64
+    found = conversions(table, half)
+    busy = max(ready - start for start, ready, _, _ in found)
+    settle = settling(table, found, lsb)
+    settled = table["time"] > found[0][1]
+    b1, b2 = sharing(table, half)
+    return {
+        "err_lsb":     function_error(table, found, lsb),
+        "t_conv_ns":   (busy + settle) * 1e9,
+        "t_busy_ns":   busy * 1e9,
+        "t_settle_ns": settle * 1e9,
+        "p_uw":        power(table, found[0][0], found[-1][0]) * 1e6,
+        "v1pp_mv":     float(np.ptp(table["v1d"][settled])) * 1e3,
+        "v2pp_mv":     float(np.ptp(table["v2d"][settled])) * 1e3,
+        "share_b1":    b1,
+        "share_b2":    b2,
+        "dec_miss":    decision_misses(table, half),
+        "trk_gap_ns":  track_gap(table, half) * 1e9,
+        "flags":       sum(flag for _, _, _, flag in found),
+        "conversions": len(found),
+    }, [code for _, _, code, _ in found]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(argv[0]) if argv else folder / "conv.raw"
+    try:
+        results, codes = figures(read_table(path))
+    except ConvError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    (path.parent / "codes.csv").write_text("code\n" + "".join(f"{code}\n" for code in codes))
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

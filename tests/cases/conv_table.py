@@ -1,0 +1,118 @@
+# ------------------------------------------------------------------------------
+# conv_table.py  synthetic converter waveforms for the post-script tests
+# ------------------------------------------------------------------------------
+"""Piecewise-linear waveforms of a converter run whose figures are known.
+
+Each conversion is a dict that may set code, busy, settle, gap, residue,
+outp_wrong and flag. Times are in seconds, voltages in volts.
+"""
+import numpy as np
+
+VDD      = 1.8
+PERIOD   = 500e-9
+EDGE     = 0.1e-9
+LSB      = 2 * (1.2 - 0.6) / 64
+I_VDD    = 20e-6
+I_VREFP  = 1e-6
+I_VREFN  = -1.5e-6
+NAMES = ("time", "vdd", "vrefp", "vrefn", "vcm", "i_vdd", "i_vrefp", "i_vrefn", "i_vcm",
+         "clk", "drdy", "flag", "d5", "d4", "d3", "d2", "d1", "d0", "vin",
+         "trkt", "trk", "s1", "s2", "clkc", "rdy", "outp", "topd", "v1d", "v2d",
+         *(f"botd{group}" for group in range(7)))
+
+
+class Wave:
+    def __init__(self, start):
+        self.points = [(0.0, start)]
+
+    def step(self, moment, value):
+        self.points += [(moment, self.points[-1][1]), (moment + EDGE, value)]
+
+    def ramp(self, moment, value):
+        self.points.append((moment, value))
+
+    def sample(self, grid):
+        times, values = zip(*self.points)
+        return np.interp(grid, times, values)
+
+
+def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False):
+    """The table as text, in the form ngspice wrdata writes with wr_vecnames and wr_singlescale,
+    or as the bytes of a binary raw file."""
+    count = len(conversions)
+    vin_lsb = np.zeros(count) if vin_lsb is None else np.asarray(vin_lsb, dtype=float)
+    waves = {name: Wave(0.0) for name in NAMES if name not in ("time",)}
+    waves["trkt"], waves["trk"] = Wave(VDD), Wave(VDD)
+    v1 = v2 = 0.0
+    start = 10e-9
+    for index, settings in enumerate(conversions):
+        busy, settle = settings.get("busy", 200e-9), settings.get("settle", 100e-9)
+        gap, residue = settings.get("gap", 3e-9), settings.get("residue", 5e-3 * (index % 5 - 2))
+        vin = vin_lsb[index] * LSB
+        waves["vin"].step(start - 5e-9, vin)
+        for group in range(7):
+            waves[f"botd{group}"].step(start - 5e-9, vin)
+        waves["clk"].step(start, VDD)
+        waves["clk"].step(start + PERIOD / 2, 0.0)
+        waves["drdy"].step(start, 0.0)
+        waves["trkt"].step(start, 0.0)
+        waves["trk"].step(start + gap, 0.0)
+
+        # Six decisions, each with its own strobe and ready
+        waves["topd"].step(start + 5e-9, residue)
+        total = residue + 3 * v1 + 12 * v2
+        for decision in range(6):
+            strobe = start + 10e-9 + decision * 15e-9
+            side = (total > 0) != bool(settings.get("outp_wrong")) if decision == 0 else total > 0
+            waves["outp"].step(strobe, VDD if side else 0.0)
+            waves["clkc"].step(strobe, VDD)
+            waves["rdy"].step(strobe + 5e-9, VDD)
+            waves["clkc"].step(strobe + 7e-9, 0.0)
+            waves["rdy"].step(strobe + 8e-9, 0.0)
+            waves["outp"].step(strobe + 8e-9, 0.0)
+
+        # Sharing
+        share = start + busy - 60e-9
+        waves["s1"].step(share, VDD)
+        v1 = b1 * v1 + (1 - b1) * residue
+        waves["v1d"].step(share + 2e-9, v1)
+        waves["topd"].step(share + 2e-9, v1)
+        waves["s1"].step(share + 25e-9, 0.0)
+        waves["s2"].step(share + 30e-9, VDD)
+        v2 = b2 * v2 + (1 - b2) * v1
+        waves["v2d"].step(share + 32e-9, v2)
+        waves["topd"].step(share + 32e-9, v2)
+        waves["s2"].step(share + 55e-9, 0.0)
+
+        # Outputs and tracking
+        ready = start + busy
+        code = settings.get("code", int(round(vin_lsb[index])) + 32)
+        for bit in range(6):
+            waves[f"d{bit}"].step(ready - 1e-9, VDD * ((code >> bit) & 1))
+        waves["flag"].step(ready - 1e-9, VDD * bool(settings.get("flag")))
+        waves["drdy"].step(ready, VDD)
+        waves["trkt"].step(ready, VDD)
+        waves["trk"].step(ready, VDD)
+        waves["topd"].ramp(ready + EDGE, waves["topd"].points[-1][1])
+        waves["topd"].ramp(ready + settle, 0.0)
+        for group in range(7):
+            wave = waves[f"botd{group}"]
+            wave.step(ready, vin + 10 * LSB)
+            wave.ramp(ready + settle, vin)
+        start += PERIOD
+
+    grid = np.unique(np.concatenate([[time for time, _ in wave.points] for wave in waves.values()] + [[start]]))
+    columns = {"time": grid}
+    for name, wave in waves.items():
+        columns[name] = wave.sample(grid)
+    columns["vdd"][:] = VDD
+    columns["vrefp"][:], columns["vrefn"][:], columns["vcm"][:] = 1.2, 0.6, 0.9
+    columns["i_vdd"][:], columns["i_vrefp"][:], columns["i_vrefn"][:], columns["i_vcm"][:] = I_VDD, I_VREFP, I_VREFN, 0.0
+    if raw:
+        head = ["Title: synthetic converter run", "Plotname: Transient Analysis", "Flags: real",
+                f"No. Variables: {len(NAMES)}", f"No. Points: {len(grid)}", "Variables:"]
+        head += [f"\t{index}\t{name if name == 'time' else f'v({name})'}\tvoltage" for index, name in enumerate(NAMES)]
+        data = np.column_stack([columns[name] for name in NAMES]).astype("<f8")
+        return ("\n".join(head) + "\nBinary:\n").encode() + data.tobytes()
+    lines = [" ".join(NAMES)] + [" ".join(f"{columns[name][row]:.9e}" for name in NAMES) for row in range(len(grid))]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,147 @@
+# ------------------------------------------------------------------------------
+# test_convpost.py  figures of the whole-converter run
+# ------------------------------------------------------------------------------
+import conv_table
+import numpy as np
+import pytest
+
+from leons import convpost
+from leons.decimate import sinc2_taps
+
+COUNT = 70
+
+
+def figures(tmp_path, conversions, **settings):
+    path = tmp_path / "conv.dat"
+    path.write_text(conv_table.build(conversions, **settings))
+    return convpost.figures(convpost.read_table(path))
+
+
+def sine():
+    return np.round(12 * np.sin(2 * np.pi * np.arange(COUNT) / COUNT))
+
+
+def test_clean_run(tmp_path):
+    found, codes = figures(tmp_path, [{} for _ in range(COUNT)], vin_lsb=sine())
+    assert found["err_lsb"] == pytest.approx(0, abs=1e-9)
+    assert codes == list((sine() + 32).astype(int))
+    assert found["conversions"] == COUNT
+    assert found["t_busy_ns"] == pytest.approx(200, abs=0.2)
+    assert found["t_settle_ns"] == pytest.approx(0.99 * 99.9 + 0.1, abs=0.2)
+    assert found["t_conv_ns"] == pytest.approx(found["t_busy_ns"] + found["t_settle_ns"])
+    assert found["share_b1"] == pytest.approx(0.75, abs=1e-3)
+    assert found["share_b2"] == pytest.approx(0.75, abs=1e-3)
+    assert found["dec_miss"] == 0
+    assert found["trk_gap_ns"] == pytest.approx(3, abs=0.05)
+    assert found["flags"] == 0
+
+
+def test_power(tmp_path):
+    found, _ = figures(tmp_path, [{} for _ in range(COUNT)])
+    expected = conv_table.VDD * conv_table.I_VDD + 1.2 * conv_table.I_VREFP + 0.6 * abs(conv_table.I_VREFN)
+    assert found["p_uw"] == pytest.approx(expected * 1e6, rel=1e-3)
+
+
+def test_one_wrong_code(tmp_path):
+    conversions = [{} for _ in range(COUNT)]
+    conversions[40]["code"] = 32 + 2
+    found, _ = figures(tmp_path, conversions)
+    assert found["err_lsb"] == pytest.approx(2 * sinc2_taps(32)[40], rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(230e-9, 250e-9), (250e-9, 230e-9)])
+def test_worst_busy_time_in_both_orders(tmp_path, first, second):
+    conversions = [{} for _ in range(COUNT)]
+    conversions[10]["busy"], conversions[50]["busy"] = first, second
+    assert figures(tmp_path, conversions)[0]["t_busy_ns"] == pytest.approx(250, abs=0.2)
+
+
+@pytest.mark.parametrize("first, second", [(120e-9, 150e-9), (150e-9, 120e-9)])
+def test_worst_settling_in_both_orders(tmp_path, first, second):
+    conversions = [{} for _ in range(COUNT)]
+    conversions[10]["settle"], conversions[50]["settle"] = first, second
+    assert figures(tmp_path, conversions)[0]["t_settle_ns"] == pytest.approx(0.99 * 149.9 + 0.1, abs=0.2)
+
+
+@pytest.mark.parametrize("first, second", [(2e-9, 4e-9), (4e-9, 2e-9)])
+def test_shortest_gap_in_both_orders(tmp_path, first, second):
+    conversions = [{} for _ in range(COUNT)]
+    conversions[10]["gap"], conversions[50]["gap"] = first, second
+    assert figures(tmp_path, conversions)[0]["trk_gap_ns"] == pytest.approx(2, abs=0.05)
+
+
+def test_dead_second_integrator(tmp_path):
+    found, _ = figures(tmp_path, [{} for _ in range(COUNT)], b2=1.0)
+    assert found["share_b2"] == pytest.approx(1.0, abs=1e-3)
+    assert found["share_b1"] == pytest.approx(0.75, abs=1e-3)
+
+
+def test_wrong_decision(tmp_path):
+    conversions = [{"residue": 0.02} for _ in range(COUNT)]
+    conversions[7]["outp_wrong"] = True
+    assert figures(tmp_path, conversions)[0]["dec_miss"] == 1
+
+
+def test_flag_count(tmp_path):
+    conversions = [{} for _ in range(COUNT)]
+    conversions[3]["flag"] = conversions[9]["flag"] = True
+    assert figures(tmp_path, conversions)[0]["flags"] == 2
+
+
+def test_too_few_conversions(tmp_path):
+    with pytest.raises(convpost.ConvError):
+        figures(tmp_path, [{} for _ in range(40)])
+
+
+def test_missing_column(tmp_path):
+    path = tmp_path / "conv.dat"
+    text = conv_table.build([{} for _ in range(COUNT)])
+    path.write_text(text.replace("v2d", "v2x", 1))
+    with pytest.raises(convpost.ConvError, match="v2d"):
+        convpost.read_table(path)
+
+
+def test_truncated_and_garbled(tmp_path):
+    text = conv_table.build([{} for _ in range(COUNT)])
+    lines = text.split("\n")
+    path = tmp_path / "conv.dat"
+    path.write_text("\n".join(lines[:-3] + [" ".join(lines[-3].split()[:5])]) + "\n")
+    with pytest.raises(convpost.ConvError):
+        convpost.read_table(path)
+    path.write_text(text.replace("e-", "q-", 1))
+    with pytest.raises(convpost.ConvError):
+        convpost.read_table(path)
+
+
+def test_main_fails_without_file(tmp_path, capsys):
+    assert convpost.main([str(tmp_path / "absent.dat")]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_raw_file_matches_text(tmp_path):
+    conversions = [{} for _ in range(COUNT)]
+    conversions[20]["code"] = 30
+    text, raw = tmp_path / "conv.dat", tmp_path / "conv.raw"
+    text.write_text(conv_table.build(conversions, vin_lsb=sine()))
+    raw.write_bytes(conv_table.build(conversions, vin_lsb=sine(), raw=True))
+    from_text = convpost.figures(convpost.read_table(text))[0]
+    from_raw = convpost.figures(convpost.read_table(raw))[0]
+    assert from_raw == pytest.approx(from_text, rel=1e-6)
+    assert from_raw["err_lsb"] > 0.01
+
+
+def test_truncated_raw(tmp_path):
+    path = tmp_path / "conv.raw"
+    path.write_bytes(conv_table.build([{} for _ in range(COUNT)], raw=True)[:-100])
+    with pytest.raises(convpost.ConvError, match="truncated"):
+        convpost.read_table(path)
+
+
+@pytest.mark.parametrize("first, second", [(1, 3), (3, 1)])
+def test_worst_window_in_both_orders(tmp_path, first, second):
+    conversions = [{} for _ in range(100)]
+    conversions[31]["code"] = 32 + first
+    conversions[63]["code"] = 32 + second
+    found = figures(tmp_path, conversions)[0]
+    taps = sinc2_taps(32)
+    assert found["err_lsb"] == pytest.approx(max(first * taps[31], second * taps[31]), rel=1e-6)
