@@ -27,16 +27,10 @@ XPB Y B M VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd
 * ------------------------------------------------------------------------------
 * Reference switches of one group
 * ------------------------------------------------------------------------------
-* UP high puts the bottom plate on VREFP, DOWN high on VREFN. The final inverters
-* run from VDD, so the PMOS sees 1.2 V of drive and the NMOS VDD - 0.6 V.
-.subckt leons_cdac_group VDD VSS VREFP VREFN BOT UPB DOWN EN ENB wn=0.42 wp=0.5
-XUP   VDD VSS UPB ENB UPN      leons_cdac_nor
-XUPI  VDD VSS UPN GP           leons_cdac_inv
-XDN   VDD VSS DOWN EN DNN      leons_cdac_nand
-XDNI  VDD VSS DNN GN           leons_cdac_inv
+.subckt leons_cdac_switch VDD VSS VREFP VREFN BOT GP GN wn=0.42 wp=0.5
 XSP BOT GP VREFP VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XSN BOT GN VREFN VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends leons_cdac_group
+.ends leons_cdac_switch
 
 .subckt leons_cdac VDD VSS VREFP VREFN TOPP TOPN BOTP6 BOTP5 BOTP4 BOTP3 BOTP2 BOTP1 BOTP0 BOTN6 BOTN5 BOTN4 BOTN3 BOTN2 BOTN1 BOTN0 TRK D5 D4 D3 D2 D1 D0
 
@@ -46,20 +40,50 @@ XSN BOT GN VREFN VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0
 * EN drops as soon as TRK rises but comes back only after TRKD has fallen, so the
 * reference switches break before the input gates make and make after they break.
 * 0.22 ns a stage at ss_1v62_m20, inv_l0p5 (tables/inverter_delay.csv)
-XTD1 VDD VSS TRK  TRKM leons_cdac_inv l=0.5
-XTD2 VDD VSS TRKM TRKD leons_cdac_inv l=0.5
-XEN  VDD VSS TRK TRKD EN leons_cdac_nor
-XENB VDD VSS EN ENB      leons_cdac_inv
+XTD1 VDD VSS TRK   TRKM1 leons_cdac_inv l=0.5
+XTD2 VDD VSS TRKM1 TRKM2 leons_cdac_inv l=0.5
+XTD3 VDD VSS TRKM2 TRKM3 leons_cdac_inv l=0.5
+XTD4 VDD VSS TRKM3 TRKD  leons_cdac_inv l=0.5
+XEN  VDD VSS TRK   TRKD  EN leons_cdac_nor
+XENB VDD VSS EN    ENB      leons_cdac_inv
 
 * ------------------------------------------------------------------------------
-* Bit inverters
+* Bit drivers
 * ------------------------------------------------------------------------------
-XDB5 VDD VSS D5 DB5 leons_cdac_inv
-XDB4 VDD VSS D4 DB4 leons_cdac_inv
-XDB3 VDD VSS D3 DB3 leons_cdac_inv
-XDB2 VDD VSS D2 DB2 leons_cdac_inv
-XDB1 VDD VSS D1 DB1 leons_cdac_inv
-XDB0 VDD VSS D0 DB0 leons_cdac_inv
+* HI = D and EN, LO = not D and EN. HI drives the N-side NMOS and its inverse
+* the P-side PMOS, LO the P-side NMOS and its inverse the N-side PMOS. The two
+* switches of a group can overlap by up to two gate delays when D changes, a
+* crowbar of a few fC from VREFP to VREFN.
+XDB5 VDD VSS D5 DB5           leons_cdac_inv
+XHI5 VDD VSS D5 EN HIB5       leons_cdac_nand
+XHO5 VDD VSS HIB5 HI5         leons_cdac_inv
+XLO5 VDD VSS DB5 EN LOB5      leons_cdac_nand
+XLI5 VDD VSS LOB5 LO5         leons_cdac_inv
+XDB4 VDD VSS D4 DB4           leons_cdac_inv
+XHI4 VDD VSS D4 EN HIB4       leons_cdac_nand
+XHO4 VDD VSS HIB4 HI4         leons_cdac_inv
+XLO4 VDD VSS DB4 EN LOB4      leons_cdac_nand
+XLI4 VDD VSS LOB4 LO4         leons_cdac_inv
+XDB3 VDD VSS D3 DB3           leons_cdac_inv
+XHI3 VDD VSS D3 EN HIB3       leons_cdac_nand
+XHO3 VDD VSS HIB3 HI3         leons_cdac_inv
+XLO3 VDD VSS DB3 EN LOB3      leons_cdac_nand
+XLI3 VDD VSS LOB3 LO3         leons_cdac_inv
+XDB2 VDD VSS D2 DB2           leons_cdac_inv
+XHI2 VDD VSS D2 EN HIB2       leons_cdac_nand
+XHO2 VDD VSS HIB2 HI2         leons_cdac_inv
+XLO2 VDD VSS DB2 EN LOB2      leons_cdac_nand
+XLI2 VDD VSS LOB2 LO2         leons_cdac_inv
+XDB1 VDD VSS D1 DB1           leons_cdac_inv
+XHI1 VDD VSS D1 EN HIB1       leons_cdac_nand
+XHO1 VDD VSS HIB1 HI1         leons_cdac_inv
+XLO1 VDD VSS DB1 EN LOB1      leons_cdac_nand
+XLI1 VDD VSS LOB1 LO1         leons_cdac_inv
+XDB0 VDD VSS D0 DB0           leons_cdac_inv
+XHI0 VDD VSS D0 EN HIB0       leons_cdac_nand
+XHO0 VDD VSS HIB0 HI0         leons_cdac_inv
+XLO0 VDD VSS DB0 EN LOB0      leons_cdac_nand
+XLI0 VDD VSS LOB0 LO0         leons_cdac_inv
 
 * ------------------------------------------------------------------------------
 * Group switches
@@ -68,23 +92,22 @@ XDB0 VDD VSS D0 DB0 leons_cdac_inv
 * 0.2 um NMOS (5.4 kohm um at 0.6 V, r_n1) and 0.5 um PMOS (13.4 kohm um at 1.2 V,
 * r_p2) give 27 kohm, 0.45 ns on a 16.8 fF unit (tables/switch_std_ss_1v62_m20.csv).
 * Groups of one and two units sit at the minimum width.
-* P side: UPB = DB, DOWN = DB. N side: UPB = D, DOWN = D.
-XGP5 VDD VSS VREFP VREFN BOTP5 DB5 DB5 EN ENB leons_cdac_group wn=6.4 wp=16
-XGP4 VDD VSS VREFP VREFN BOTP4 DB4 DB4 EN ENB leons_cdac_group wn=3.2 wp=8
-XGP3 VDD VSS VREFP VREFN BOTP3 DB3 DB3 EN ENB leons_cdac_group wn=1.6 wp=4
-XGP2 VDD VSS VREFP VREFN BOTP2 DB2 DB2 EN ENB leons_cdac_group wn=0.8 wp=2
-XGP1 VDD VSS VREFP VREFN BOTP1 DB1 DB1 EN ENB leons_cdac_group wn=0.42 wp=1
-XGP0 VDD VSS VREFP VREFN BOTP0 DB0 DB0 EN ENB leons_cdac_group wn=0.42 wp=0.5
-XGN5 VDD VSS VREFP VREFN BOTN5 D5 D5 EN ENB leons_cdac_group wn=6.4 wp=16
-XGN4 VDD VSS VREFP VREFN BOTN4 D4 D4 EN ENB leons_cdac_group wn=3.2 wp=8
-XGN3 VDD VSS VREFP VREFN BOTN3 D3 D3 EN ENB leons_cdac_group wn=1.6 wp=4
-XGN2 VDD VSS VREFP VREFN BOTN2 D2 D2 EN ENB leons_cdac_group wn=0.8 wp=2
-XGN1 VDD VSS VREFP VREFN BOTN1 D1 D1 EN ENB leons_cdac_group wn=0.42 wp=1
-XGN0 VDD VSS VREFP VREFN BOTN0 D0 D0 EN ENB leons_cdac_group wn=0.42 wp=0.5
+XSP5 VDD VSS VREFP VREFN BOTP5 HIB5  LO5  leons_cdac_switch wn=6.4 wp=16
+XSP4 VDD VSS VREFP VREFN BOTP4 HIB4  LO4  leons_cdac_switch wn=3.2 wp=8
+XSP3 VDD VSS VREFP VREFN BOTP3 HIB3  LO3  leons_cdac_switch wn=1.6 wp=4
+XSP2 VDD VSS VREFP VREFN BOTP2 HIB2  LO2  leons_cdac_switch wn=0.8 wp=2
+XSP1 VDD VSS VREFP VREFN BOTP1 HIB1  LO1  leons_cdac_switch wn=0.42 wp=1
+XSP0 VDD VSS VREFP VREFN BOTP0 HIB0  LO0  leons_cdac_switch wn=0.42 wp=0.5
+XSN5 VDD VSS VREFP VREFN BOTN5 LOB5  HI5  leons_cdac_switch wn=6.4 wp=16
+XSN4 VDD VSS VREFP VREFN BOTN4 LOB4  HI4  leons_cdac_switch wn=3.2 wp=8
+XSN3 VDD VSS VREFP VREFN BOTN3 LOB3  HI3  leons_cdac_switch wn=1.6 wp=4
+XSN2 VDD VSS VREFP VREFN BOTN2 LOB2  HI2  leons_cdac_switch wn=0.8 wp=2
+XSN1 VDD VSS VREFP VREFN BOTN1 LOB1  HI1  leons_cdac_switch wn=0.42 wp=1
+XSN0 VDD VSS VREFP VREFN BOTN0 LOB0  HI0  leons_cdac_switch wn=0.42 wp=0.5
 
 * dummy units: P side to VREFN, N side to VREFP
-XGP6 VDD VSS VREFP VREFN BOTP6 VDD VDD EN ENB leons_cdac_group wn=0.42 wp=0.5
-XGN6 VDD VSS VREFP VREFN BOTN6 VSS VSS EN ENB leons_cdac_group wn=0.42 wp=0.5
+XSP6 VDD VSS VREFP VREFN BOTP6 VDD   EN   leons_cdac_switch wn=0.42 wp=0.5
+XSN6 VDD VSS VREFP VREFN BOTN6 ENB   VSS  leons_cdac_switch wn=0.42 wp=0.5
 
 * ------------------------------------------------------------------------------
 * Unit capacitors

@@ -8,12 +8,15 @@
 * C1 and C2
 * ------------------------------------------------------------------------------
 * Each array is the CDAC unit (2.5 um x 2.5 um) with m, so that its ratio to the
-* CDAC tracks the MIM edge bias at every corner. One instance keeps the run short;
-* mult gives the array its own reduced mismatch sigma.
-XC1P V1P VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=210 m=210
-XC1N V1N VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=210 m=210
-XC2P V2P VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=210 m=210
-XC2N V2N VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=210 m=210
+* CDAC tracks the MIM edge bias at every corner. One instance keeps the run short,
+* and mult gives the array its own reduced mismatch sigma.
+* 200 and 203 units give b1 = b2 = 0.75 at tt_1v80_27 in the integ bench. C2 has
+* more units because the comparator's gate dummies add more to the top plates
+* than its second pair adds to V2.
+XC1P V1P VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=200 m=200
+XC1N V1N VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=200 m=200
+XC2P V2P VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=203 m=203
+XC2N V2N VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=203 m=203
 
 * ------------------------------------------------------------------------------
 * Switch drivers
@@ -37,13 +40,13 @@ XD6P RSTT RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=
 * ------------------------------------------------------------------------------
 * S1 and S2
 * ------------------------------------------------------------------------------
-* 1.7 kohm at 0.85 V, n6p12 (tables/switch_lvt_ss_1v62_m20.csv)
+* 1.7 kohm at 0.85 V, n6p12 (tables/switch_lvt_ss_1v62_m20.csv), 1.3 ns with C' in series with C1
 XS1PN TOPP S1T V1P VSS sky130_fd_pr__nfet_01v8_lvt w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XS1PP TOPP S1B V1P VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XS1NN TOPN S1T V1N VSS sky130_fd_pr__nfet_01v8_lvt w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XS1NP TOPN S1B V1N VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* 1.7 kohm at 0.85 V, n6p12 (tables/switch_lvt_ss_1v62_m20.csv)
+* 1.7 kohm at 0.85 V, n6p12 (tables/switch_lvt_ss_1v62_m20.csv), 1.3 ns with C' in series with C1
 XS2PN TOPP S2T V2P VSS sky130_fd_pr__nfet_01v8_lvt w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XS2PP TOPP S2B V2P VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XS2NN TOPN S2T V2N VSS sky130_fd_pr__nfet_01v8_lvt w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -31,15 +31,20 @@ XP A GP B VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0.29
 * Input gate enable with a delayed rise
 * ------------------------------------------------------------------------------
 * The gates close only after TRKD has risen as well, so they make after the CDAC
-* reference switches have broken, and they break as soon as TRK falls.
+* reference switches have broken, and they break as soon as TRK falls. The chain
+* is two stages longer than the CDAC's, whose path to its switch gates is shorter.
 * 0.22 ns a stage at ss_1v62_m20, inv_l0p5 (tables/inverter_delay.csv)
-XTD1 VDD VSS TRK  TRKM leons_sample_inv l=0.5
-XTD2 VDD VSS TRKM TRKD leons_sample_inv l=0.5
-XON  VDD VSS TRK TRKD ONB leons_sample_nand
+XTD1 VDD VSS TRK   TRKM1 leons_sample_inv l=0.5
+XTD2 VDD VSS TRKM1 TRKM2 leons_sample_inv l=0.5
+XTD3 VDD VSS TRKM2 TRKM3 leons_sample_inv l=0.5
+XTD4 VDD VSS TRKM3 TRKM4 leons_sample_inv l=0.5
+XTD5 VDD VSS TRKM4 TRKM5 leons_sample_inv l=0.5
+XTD6 VDD VSS TRKM5 TRKD  leons_sample_inv l=0.5
+XON  VDD VSS TRK   TRKD  ONB leons_sample_nand
 
 * about 90 fF of NMOS and 350 fF of PMOS gate on both sides together
-XGN  VDD VSS ONB GN     leons_sample_inv wn=2 wp=4
-XGP  VDD VSS GN  GP     leons_sample_inv wn=4 wp=8
+XGN  VDD VSS ONB   GN    leons_sample_inv wn=2 wp=4
+XGP  VDD VSS GN    GP    leons_sample_inv wn=4 wp=8
 
 * ------------------------------------------------------------------------------
 * Input gates

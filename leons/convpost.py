@@ -4,8 +4,9 @@
 """Reads the waveform table that benches/conv.sp writes and prints its figures.
 
 Run by signoff after the deck, in the run folder ($SIGNOFF_DIR), or by hand:
-python3 -m leons.convpost [conv.raw]
+python3 -m leons.convpost [--limit] [conv.raw]
 """
+import argparse
 import os
 import re
 import sys
@@ -17,13 +18,17 @@ from .decimate import DecimatorError, sinc2
 
 OSR            = 32
 SETTLE_LSB     = 0.1
+CODE_BOUND_LSB = 3.5
 GAIN_TOLERANCE = 0.05
 DECISION_FLOOR = 3e-3
 PATH_GAINS     = (3.0, 12.0)
-COLUMNS = ("time", "vdd", "vrefp", "vrefn", "vcm", "i_vdd", "i_vrefp", "i_vrefn", "i_vcm",
-           "clk", "drdy", "flag", "d5", "d4", "d3", "d2", "d1", "d0", "vin",
-           "trkt", "trk", "s1", "s2", "clkc", "rdy", "outp", "topd", "v1d", "v2d",
-           *(f"botd{group}" for group in range(7)))
+RAILS  = ("vdd", "vrefp", "vrefn", "vcm")
+LOGIC  = ("clk", "drdy", "flag", "d5", "d4", "d3", "d2", "d1", "d0")
+INSIDE = ("trkt", "trk", "s1", "s2", "clkc", "rdy", "outp")
+PAIRS  = {"topd": ("topp", "topn"), "v1d": ("v1p", "v1n"), "v2d": ("v2p", "v2n"),
+          **{f"botd{group}": (f"botp{group}", f"botn{group}") for group in range(7)}}
+NODES  = ("time", *RAILS, *(f"v{rail}" for rail in RAILS), *LOGIC, "vinp", "vinn",
+          *(f"xadc.{name}" for name in INSIDE), *(f"xadc.{node}" for pair in PAIRS.values() for node in pair))
 
 
 class ConvError(Exception):
@@ -40,16 +45,28 @@ def read_table(path):
     except OSError as error:
         raise ConvError(f"{path}: {error.strerror}") from None
     names, rows = (_read_raw if data.startswith(b"Title:") else _read_text)(path, data)
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in NODES if name not in names]
     if missing:
         raise ConvError(f"{path}: missing columns {', '.join(missing)}")
     if not np.all(np.isfinite(rows)):
         raise ConvError(f"{path}: a value is not finite")
     if len(rows) < 2:
         raise ConvError(f"{path}: no waveform rows")
-    table = {name: rows[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(table["time"]) < 0):
+    nodes = {name: rows[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(nodes["time"]) < 0):
         raise ConvError(f"{path}: time runs backwards")
+    return derive(nodes)
+
+
+def derive(nodes):
+    """The bench's node voltages and source currents as the signals that the figures use."""
+    table = {name: nodes[name] for name in ("time", *RAILS, *LOGIC)}
+    # A source's branch current flows into its positive node, so the current it delivers is the negative.
+    table |= {f"i_{rail}": -nodes[f"v{rail}"] for rail in RAILS}
+    table |= {name: nodes[f"xadc.{name}"] for name in INSIDE}
+    table["vin"] = nodes["vinp"] - nodes["vinn"]
+    for name, (positive, negative) in PAIRS.items():
+        table[name] = nodes[f"xadc.{positive}"] - nodes[f"xadc.{negative}"]
     return table
 
 
@@ -176,30 +193,44 @@ def power(table, first, last):
     return mean("vdd") + sum(abs(mean(rail)) for rail in ("vrefp", "vrefn", "vcm"))
 
 
-def fitted_zero(before, after, shared):
+def shared_zero(before, after, shared):
     """b of after = b before + (1 - b) shared, fitted over every conversion."""
-    before, after, shared = map(np.asarray, (before, after, shared))
     spread = np.sum((before - shared) ** 2)
     if spread == 0:
-        raise ConvError("the integrator states never differ from the residue, so b can't be fitted")
+        raise ConvError("the integrator state never differs from the voltage it shares, so b can't be fitted")
     return float(np.sum((after - shared) * (before - shared)) / spread)
 
 
-def sharing(table, half):
-    """b of each sharing step fitted from the voltages just before and after S1 and S2."""
+def fitted_zero(before, after, drive):
+    """b of after = b before + c drive, with c free, fitted over every conversion."""
+    matrix = np.column_stack([before, drive])
+    if np.linalg.matrix_rank(matrix) < 2:
+        raise ConvError("the integrator states and their drive never vary apart, so b can't be fitted")
+    return float(np.linalg.lstsq(matrix, np.asarray(after), rcond=None)[0][0])
+
+
+def sharing(table, half, found, lsb):
+    """b of each sharing step, fitted from the states just before and after S1 and S2.
+
+    S1 closes while the last DAC update is still settling, so the residue that
+    S1 shares is taken from the code and the sampled input, whose scale onto the
+    top plates the fit finds by itself. S2 shares the settled top plates.
+    """
     time, guard = table["time"], 0.5e-9
-    s1_on, s1_off = crossings(time, table["s1"], half), crossings(time, table["s1"], half, rising=False)
-    s2_on, s2_off = crossings(time, table["s2"], half), crossings(time, table["s2"], half, rising=False)
-    steps = min(len(s1_on), len(s1_off), len(s2_on), len(s2_off))
-    if steps < 2:
-        raise ConvError(f"only {steps} complete sharing steps")
-    residue = [at(table, "topd", moment - guard) for moment in s1_on[:steps]]
-    v1_before = [at(table, "v1d", moment - guard) for moment in s1_on[:steps]]
-    v1_after = [at(table, "v1d", moment + guard) for moment in s1_off[:steps]]
-    top = [at(table, "topd", moment - guard) for moment in s2_on[:steps]]
-    v2_before = [at(table, "v2d", moment - guard) for moment in s2_on[:steps]]
-    v2_after = [at(table, "v2d", moment + guard) for moment in s2_off[:steps]]
-    return fitted_zero(v1_before, v1_after, residue), fitted_zero(v2_before, v2_after, top)
+    edges = {name: (crossings(time, table[name], half), crossings(time, table[name], half, rising=False)) for name in ("s1", "s2")}
+    first, rows = [], []
+    for (start, ready, code, _), end in zip(found, [start for start, _, _, _ in found[1:]] + [time[-1]]):
+        moments = [edge[(edge > start) & (edge < end)] for pair in edges.values() for edge in pair]
+        if any(len(moment) != 1 for moment in moments):
+            continue
+        s1_on, s1_off, s2_on, s2_off = (float(moment[0]) for moment in moments)
+        error = (code - 32) * lsb - at(table, "vin", start)
+        first.append((at(table, "v1d", s1_on - guard), at(table, "v1d", s1_off + guard), error))
+        rows.append((at(table, "v2d", s2_on - guard), at(table, "v2d", s2_off + guard), at(table, "topd", s2_on - guard)))
+    if len(rows) < 3:
+        raise ConvError(f"only {len(rows)} conversions ran both sharing steps")
+    first, rows = np.array(first), np.array(rows)
+    return fitted_zero(*first.T), shared_zero(*rows.T)
 
 
 def decision_misses(table, half):
@@ -237,7 +268,7 @@ def figures(table):
     busy = max(ready - start for start, ready, _, _ in found)
     settle = settling(table, found, lsb)
     settled = table["time"] > found[0][1]
-    b1, b2 = sharing(table, half)
+    b1, b2 = sharing(table, half, found, lsb)
     return {
         "err_lsb":     function_error(table, found, lsb),
         "t_conv_ns":   (busy + settle) * 1e9,
@@ -255,12 +286,41 @@ def figures(table):
     }, [code for _, _, code, _ in found]
 
 
+def code_deviation(table, found, lsb):
+    """|code - input| of each conversion in LSB, with the input taken at its sampling edge."""
+    return [abs(code - 32 - at(table, "vin", start) / lsb) for start, _, code, _ in found]
+
+
+def limit_figures(table):
+    """Figures of the short limit-case runs.
+
+    The NTF (1 - 0.75 z^-1)^2 has the coefficients 1, -1.5 and 0.5625, so a code
+    lies within 3.06 LSB of its input while the loop works. A conversion counts
+    as valid when it is unflagged and within 3.5 LSB, which leaves room for the
+    path gains' tolerance.
+    """
+    half = float(np.mean(table["vdd"])) / 2
+    lsb = 2 * float(np.mean(table["vrefp"] - table["vrefn"])) / 64
+    found = conversions(table, half)
+    deviation = code_deviation(table, found, lsb)
+    valid = [not flag and error <= CODE_BOUND_LSB for (_, _, _, flag), error in zip(found, deviation)]
+    invalid = [index for index, good in enumerate(valid) if not good]
+    return {
+        "startup_conv": invalid[-1] + 1 if invalid else 0,
+        "code_dev_lsb": max(deviation),
+        "flags":        sum(flag for _, _, _, flag in found),
+        "conversions":  len(found),
+    }, [code for _, _, code, _ in found]
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[0]) if argv else folder / "conv.raw"
+    parser = argparse.ArgumentParser(prog="python -m leons.convpost", description="Figures of a whole-converter run.")
+    parser.add_argument("raw", nargs="?", help="waveform file (default: conv.raw in $SIGNOFF_DIR)")
+    parser.add_argument("--limit", action="store_true", help="figures of a short limit-case run")
+    arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    path = Path(arguments.raw) if arguments.raw else Path(os.environ.get("SIGNOFF_DIR", ".")) / "conv.raw"
     try:
-        results, codes = figures(read_table(path))
+        results, codes = (limit_figures if arguments.limit else figures)(read_table(path))
     except ConvError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

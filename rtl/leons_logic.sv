@@ -38,9 +38,10 @@ module leons_logic (
     logic [1:0] ack_falls;
     logic [1:0] fall_start;
     logic [5:0] cut_code;
-    logic       done;
+    logic       finished;
+    logic       released;
 
-    wire busy = convert && !done;
+    wire busy = convert && !released;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -54,7 +55,7 @@ module leons_logic (
         end else begin
             convert        <= !busy;
             cut            <= busy;
-            cut_shown      <= busy || (cut_shown && !done);
+            cut_shown      <= busy || (cut_shown && !finished);
             decision_start <= decisions;
             rise_start     <= ack_rises;
             fall_start     <= ack_falls;
@@ -70,21 +71,32 @@ module leons_logic (
     logic [1:0] rises;
     logic [1:0] falls;
     logic       gap;
+    logic       release_wait;
 
     assign step  = decisions - decision_start;
     assign rises = ack_rises - rise_start;
     assign falls = ack_falls - fall_start;
 
     wire decided = step == 3'd6;
+    wire armed   = convert && !decided;
 
-    assign cen       = convert && !decided;
+    // CEN follows RDY down and back up through the logic. The clock generator
+    // ends CLKC on the fall of CEN and starts its settling delay on the rise,
+    // so no decision is lost and every DAC code is out before the next clock,
+    // whatever the logic's own delay.
+    assign cen       = armed && !cmp_rdy;
     assign s1        = convert && decided && rises == 2'd0;
     assign gap       = convert && decided && rises == 2'd1 && falls == 2'd0;
     assign s2        = convert && decided && rises == 2'd1 && falls == 2'd1;
-    assign done      = convert && decided && rises == 2'd2;
+    assign finished  = convert && decided && rises == 2'd2;
     assign share_req = s1 || s2;
-    assign trkt      = !convert || done;
     assign rst_int   = !rst_n;
+
+    // Tracking waits for SACK to fall after S2, so the top-plate switch can
+    // never close while S2 is still on.
+    assign release_wait = finished && falls == 2'd1;
+    assign released     = finished && falls == 2'd2;
+    assign trkt         = !convert || released;
 
     // -------------------------------------------------------------------------
     // Successive approximation
@@ -107,7 +119,7 @@ module leons_logic (
         if (!rst_n) begin
             decisions <= '0;
             code      <= '0;
-        end else if (cen) begin
+        end else if (armed) begin
             decisions <= decisions + 3'd1;
             code      <= next_code;
         end
@@ -141,7 +153,7 @@ module leons_logic (
     always_ff @(negedge share_ack or negedge rst_n) begin
         if (!rst_n)
             ack_falls <= '0;
-        else if (gap)
+        else if (gap || release_wait)
             ack_falls <= ack_falls + 2'd1;
     end
 
@@ -149,10 +161,10 @@ module leons_logic (
     // Output
     // -------------------------------------------------------------------------
     // A cut result stays on the output until the next conversion finishes.
-    wire show_cut = cut_shown && !done;
+    wire show_cut = cut_shown && !finished;
 
     assign dout = show_cut ? cut_code : done_code;
     assign flag = show_cut;
-    assign drdy = done || cut;
+    assign drdy = finished || cut;
 
 endmodule

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from leons import convpost
-from leons.decimate import sinc2_taps
+from leons.decimate import sinc2, sinc2_taps
 
 COUNT = 70
 
@@ -18,13 +18,15 @@ def figures(tmp_path, conversions, **settings):
 
 
 def sine():
-    return np.round(12 * np.sin(2 * np.pi * np.arange(COUNT) / COUNT))
+    return 12.3 * np.sin(2 * np.pi * np.arange(COUNT) / COUNT)
 
 
 def test_clean_run(tmp_path):
     found, codes = figures(tmp_path, [{} for _ in range(COUNT)], vin_lsb=sine())
-    assert found["err_lsb"] == pytest.approx(0, abs=1e-9)
-    assert codes == list((sine() + 32).astype(int))
+    assert codes == list(np.floor(sine() + 32.5).astype(int))
+    expected = np.max(np.abs(sinc2(np.array(codes) - 32.0) - sinc2(sine())))
+    assert found["err_lsb"] == pytest.approx(expected, rel=1e-6)
+    assert 0.01 < found["err_lsb"] < 0.5
     assert found["conversions"] == COUNT
     assert found["t_busy_ns"] == pytest.approx(200, abs=0.2)
     assert found["t_settle_ns"] == pytest.approx(0.99 * 99.9 + 0.1, abs=0.2)
@@ -43,10 +45,14 @@ def test_power(tmp_path):
 
 
 def test_one_wrong_code(tmp_path):
-    conversions = [{} for _ in range(COUNT)]
+    vin = np.zeros(COUNT)
+    vin[::3] = 0.25
+    conversions = [{"code": 32} for _ in range(COUNT)]
     conversions[40]["code"] = 32 + 2
-    found, _ = figures(tmp_path, conversions)
-    assert found["err_lsb"] == pytest.approx(2 * sinc2_taps(32)[40], rel=1e-6)
+    found, _ = figures(tmp_path, conversions, vin_lsb=vin)
+    expected = np.max(np.abs(sinc2(np.array([c["code"] for c in conversions]) - 32.0) - sinc2(vin)))
+    assert found["err_lsb"] == pytest.approx(expected, rel=1e-6)
+    assert found["err_lsb"] > 1.5 * sinc2_taps(32)[40]
 
 
 @pytest.mark.parametrize("first, second", [(230e-9, 250e-9), (250e-9, 230e-9)])
@@ -96,8 +102,8 @@ def test_too_few_conversions(tmp_path):
 def test_missing_column(tmp_path):
     path = tmp_path / "conv.dat"
     text = conv_table.build([{} for _ in range(COUNT)])
-    path.write_text(text.replace("v2d", "v2x", 1))
-    with pytest.raises(convpost.ConvError, match="v2d"):
+    path.write_text(text.replace("xadc.v2p", "xadc.v2x", 1))
+    with pytest.raises(convpost.ConvError, match="xadc.v2p"):
         convpost.read_table(path)
 
 
@@ -120,7 +126,7 @@ def test_main_fails_without_file(tmp_path, capsys):
 
 def test_raw_file_matches_text(tmp_path):
     conversions = [{} for _ in range(COUNT)]
-    conversions[20]["code"] = 30
+    conversions[20]["code"] = 25
     text, raw = tmp_path / "conv.dat", tmp_path / "conv.raw"
     text.write_text(conv_table.build(conversions, vin_lsb=sine()))
     raw.write_bytes(conv_table.build(conversions, vin_lsb=sine(), raw=True))
@@ -139,9 +145,48 @@ def test_truncated_raw(tmp_path):
 
 @pytest.mark.parametrize("first, second", [(1, 3), (3, 1)])
 def test_worst_window_in_both_orders(tmp_path, first, second):
-    conversions = [{} for _ in range(100)]
+    vin = np.zeros(100)
+    vin[::4] = 0.05
+    conversions = [{"code": 32} for _ in range(100)]
     conversions[31]["code"] = 32 + first
     conversions[63]["code"] = 32 + second
-    found = figures(tmp_path, conversions)[0]
-    taps = sinc2_taps(32)
-    assert found["err_lsb"] == pytest.approx(max(first * taps[31], second * taps[31]), rel=1e-6)
+    found = figures(tmp_path, conversions, vin_lsb=vin)[0]
+    windows = sinc2(np.array([c["code"] for c in conversions]) - 32.0) - sinc2(vin)
+    assert found["err_lsb"] == pytest.approx(np.max(np.abs(windows)), rel=1e-6)
+    assert found["err_lsb"] > 2.5 * sinc2_taps(32)[31]
+
+
+def limit_run(tmp_path, conversions, vin_lsb):
+    path = tmp_path / "conv.raw"
+    path.write_bytes(conv_table.build(conversions, vin_lsb=vin_lsb, raw=True))
+    return convpost.limit_figures(convpost.read_table(path))[0]
+
+
+def test_limit_clean(tmp_path):
+    vin = 0.3 * np.arange(12) - 1.5
+    found = limit_run(tmp_path, [{} for _ in range(12)], vin)
+    assert found["startup_conv"] == 0
+    assert found["code_dev_lsb"] == pytest.approx(np.max(np.abs(np.floor(vin + 32.5) - 32 - vin)), abs=1e-6)
+    assert found["flags"] == 0
+    assert found["conversions"] == 12
+
+
+@pytest.mark.parametrize("late, early", [(7, 2), (2, 7)])
+def test_startup_counts_the_last_bad_conversion(tmp_path, late, early):
+    vin = np.zeros(12)
+    conversions = [{"code": 32} for _ in range(12)]
+    conversions[late]["code"] = 32 + 4
+    conversions[early]["flag"] = True
+    found = limit_run(tmp_path, conversions, vin)
+    assert found["startup_conv"] == max(late, early) + 1
+    assert found["code_dev_lsb"] == pytest.approx(4, abs=1e-6)
+    assert found["flags"] == 1
+
+
+def test_limit_command(tmp_path, capsys):
+    path = tmp_path / "conv.raw"
+    path.write_bytes(conv_table.build([{} for _ in range(12)], raw=True))
+    assert convpost.main(["--limit", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert set(printed) == {"startup_conv", "code_dev_lsb", "flags", "conversions"}
+    assert (tmp_path / "codes.csv").read_text().startswith("code\n")

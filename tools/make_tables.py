@@ -5,7 +5,6 @@
 import argparse
 import concurrent.futures
 import csv
-import math
 import pathlib
 import subprocess
 import sys
@@ -79,6 +78,7 @@ def model_header(corner):
         f".include {KIT}/corners/{process}/specialized_cells.spice",
         f".include {KIT}/rescap/{pair}.spice",
         f".include {KIT}/rescap/{pair}__lin.spice",
+        ".option reltol=1e-4",
         f".temp {spec['temp']}",
     ]
     return "\n".join(lines) + "\n"
@@ -340,7 +340,7 @@ def inverter_job(work, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="tables")
     parser.add_argument("--work", default="build/tables")
     parser.add_argument("--jobs", type=int, default=3)

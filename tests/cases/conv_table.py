@@ -12,6 +12,7 @@ VDD      = 1.8
 PERIOD   = 500e-9
 EDGE     = 0.1e-9
 LSB      = 2 * (1.2 - 0.6) / 64
+ALPHA    = 0.95
 I_VDD    = 20e-6
 I_VREFP  = 1e-6
 I_VREFN  = -1.5e-6
@@ -19,6 +20,21 @@ NAMES = ("time", "vdd", "vrefp", "vrefn", "vcm", "i_vdd", "i_vrefp", "i_vrefn", 
          "clk", "drdy", "flag", "d5", "d4", "d3", "d2", "d1", "d0", "vin",
          "trkt", "trk", "s1", "s2", "clkc", "rdy", "outp", "topd", "v1d", "v2d",
          *(f"botd{group}" for group in range(7)))
+PAIRS = {"topd": ("topp", "topn"), "v1d": ("v1p", "v1n"), "v2d": ("v2p", "v2n"),
+         **{f"botd{group}": (f"botp{group}", f"botn{group}") for group in range(7)}}
+
+
+def nodes_of(columns):
+    """The bench's node voltages and source currents that give these signals."""
+    nodes = {name: columns[name] for name in ("time", "vdd", "vrefp", "vrefn", "vcm", "clk", "drdy", "flag",
+                                              "d5", "d4", "d3", "d2", "d1", "d0")}
+    nodes |= {f"v{rail}": -columns[f"i_{rail}"] for rail in ("vdd", "vrefp", "vrefn", "vcm")}
+    nodes |= {"vinp": 0.9 + columns["vin"] / 2, "vinn": 0.9 - columns["vin"] / 2}
+    nodes |= {f"xadc.{name}": columns[name] for name in ("trkt", "trk", "s1", "s2", "clkc", "rdy", "outp")}
+    for name, (positive, negative) in PAIRS.items():
+        nodes[f"xadc.{positive}"] = 0.9 + columns[name] / 2
+        nodes[f"xadc.{negative}"] = 0.9 - columns[name] / 2
+    return nodes
 
 
 class Wave:
@@ -40,15 +56,19 @@ def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False):
     """The table as text, in the form ngspice wrdata writes with wr_vecnames and wr_singlescale,
     or as the bytes of a binary raw file."""
     count = len(conversions)
-    vin_lsb = np.zeros(count) if vin_lsb is None else np.asarray(vin_lsb, dtype=float)
+    if vin_lsb is None:
+        vin_lsb = 0.37 * ((7 * np.arange(count)) % 11 - 5)
+    vin_lsb = np.asarray(vin_lsb, dtype=float)
     waves = {name: Wave(0.0) for name in NAMES if name not in ("time",)}
     waves["trkt"], waves["trk"] = Wave(VDD), Wave(VDD)
     v1 = v2 = 0.0
     start = 10e-9
     for index, settings in enumerate(conversions):
         busy, settle = settings.get("busy", 200e-9), settings.get("settle", 100e-9)
-        gap, residue = settings.get("gap", 3e-9), settings.get("residue", 5e-3 * (index % 5 - 2))
         vin = vin_lsb[index] * LSB
+        code = settings.get("code", int(np.floor(vin_lsb[index] + 32.5)))
+        gap = settings.get("gap", 3e-9)
+        residue = settings.get("residue", ALPHA * ((code - 32) * LSB - vin))
         waves["vin"].step(start - 5e-9, vin)
         for group in range(7):
             waves[f"botd{group}"].step(start - 5e-9, vin)
@@ -86,7 +106,6 @@ def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False):
 
         # Outputs and tracking
         ready = start + busy
-        code = settings.get("code", int(round(vin_lsb[index])) + 32)
         for bit in range(6):
             waves[f"d{bit}"].step(ready - 1e-9, VDD * ((code >> bit) & 1))
         waves["flag"].step(ready - 1e-9, VDD * bool(settings.get("flag")))
@@ -108,11 +127,13 @@ def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False):
     columns["vdd"][:] = VDD
     columns["vrefp"][:], columns["vrefn"][:], columns["vcm"][:] = 1.2, 0.6, 0.9
     columns["i_vdd"][:], columns["i_vrefp"][:], columns["i_vrefn"][:], columns["i_vcm"][:] = I_VDD, I_VREFP, I_VREFN, 0.0
+    nodes = nodes_of(columns)
+    names = list(nodes)
     if raw:
         head = ["Title: synthetic converter run", "Plotname: Transient Analysis", "Flags: real",
-                f"No. Variables: {len(NAMES)}", f"No. Points: {len(grid)}", "Variables:"]
-        head += [f"\t{index}\t{name if name == 'time' else f'v({name})'}\tvoltage" for index, name in enumerate(NAMES)]
-        data = np.column_stack([columns[name] for name in NAMES]).astype("<f8")
+                f"No. Variables: {len(names)}", f"No. Points: {len(grid)}", "Variables:"]
+        head += [f"\t{index}\t{name if name == 'time' else f'v({name})'}\tvoltage" for index, name in enumerate(names)]
+        data = np.column_stack([nodes[name] for name in names]).astype("<f8")
         return ("\n".join(head) + "\nBinary:\n").encode() + data.tobytes()
-    lines = [" ".join(NAMES)] + [" ".join(f"{columns[name][row]:.9e}" for name in NAMES) for row in range(len(grid))]
+    lines = [" ".join(names)] + [" ".join(f"{nodes[name][row]:.9e}" for name in names) for row in range(len(grid))]
     return "\n".join(lines) + "\n"
