@@ -6,10 +6,14 @@ BENCH   ?= conv
 CORNER  ?= tt_1v80_27
 PYTHON  ?= python3
 
-.PHONY: tables cosim sim test unit
+.PHONY: tables rebuilt cosim sim test unit
 
 tables:
 	$(PYTHON) tools/make_tables.py --out tables
+
+# The committed tables are generated again for signoff's rebuilt check
+rebuilt:
+	$(PYTHON) tools/make_tables.py --out build/tables_rebuilt --work build/tables_work
 
 cosim: build/cosim/leons_cosim.so
 
@@ -26,7 +30,7 @@ unit:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: cosim unit
+test: cosim rebuilt unit
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
