@@ -48,23 +48,30 @@ the second. A cover marked pending is listed in ``signoff/pending``.
      - serious
      - The CLK rise is the sampling instant, conversion and sharing follow,
        and tracking fills the rest of the period. A cut conversion sets FLAG.
-     - Row conv_time with a 50% clock. The duty bench at 10% and 90% high is
-       pending.
+     - Row conv_time with a 50% clock, and the project rows of the duty10 and
+       duty90 benches (CLK high for 10% and 90% of the period) at every
+       corner.
    * - DR4
      - After a short reset V1 and V2 stay near 0 V, the 3x and 12x pairs are
        off and no decision ever completes, so the converter never recovers.
      - serious
      - The clock generator raises FORCE 30 ns after CLKC, which tips the
        latch, so RDY rises with a defined bit. RST switches are LVT.
-     - The start-up bench from V1 = V2 = 0 V and the metastability bench are
-       pending.
+     - Project rows startup (from V1 = V2 = 0 V after a 20 ns reset) and
+       meta_complete (a zero differential input) at every corner. The
+       meta_flag row is pending, because a zero input does not make the latch
+       metastable in simulation and the logic does not yet flag a forced
+       decision.
    * - DR5
      - Two converter runs per corner and the model runs put CI near its time
        limit with no margin.
      - serious
      - One transistor run a corner serves the function, time, power and
-       agreement rows. The deck is timed on 10 and on 100 conversions.
-     - Bench wall times in the README, CI wall time.
+       agreement rows. The deck is timed on 10 and on 100 conversions, and
+       was made faster by its solver settings. 100 conversions still take far
+       more than 10 minutes, which stays open.
+     - Bench wall times in the README, the record in the design failures,
+       the open item conv-runtime.
    * - DR6
      - C1 and C2 (11.6 pF) do not fit the planned 8,000 um2 core.
      - serious

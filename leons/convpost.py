@@ -230,7 +230,7 @@ def sharing(table, half, found, lsb):
     if len(rows) < 3:
         raise ConvError(f"only {len(rows)} conversions ran both sharing steps")
     first, rows = np.array(first), np.array(rows)
-    return fitted_zero(*first.T), shared_zero(*rows.T)
+    return fitted_zero(*first.T), shared_zero(*rows.T), first[:, 1], rows[:, 1]
 
 
 def decision_misses(table, half):
@@ -267,16 +267,15 @@ def figures(table):
     found = conversions(table, half)
     busy = max(ready - start for start, ready, _, _ in found)
     settle = settling(table, found, lsb)
-    settled = table["time"] > found[0][1]
-    b1, b2 = sharing(table, half, found, lsb)
+    b1, b2, v1, v2 = sharing(table, half, found, lsb)
     return {
         "err_lsb":     function_error(table, found, lsb),
         "t_conv_ns":   (busy + settle) * 1e9,
         "t_busy_ns":   busy * 1e9,
         "t_settle_ns": settle * 1e9,
         "p_uw":        power(table, found[0][0], found[-1][0]) * 1e6,
-        "v1pp_mv":     float(np.ptp(table["v1d"][settled])) * 1e3,
-        "v2pp_mv":     float(np.ptp(table["v2d"][settled])) * 1e3,
+        "v1pp_mv":     float(np.ptp(v1)) * 1e3,
+        "v2pp_mv":     float(np.ptp(v2)) * 1e3,
         "share_b1":    b1,
         "share_b2":    b2,
         "dec_miss":    decision_misses(table, half),

@@ -190,3 +190,17 @@ def test_limit_command(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert set(printed) == {"startup_conv", "code_dev_lsb", "flags", "conversions"}
     assert (tmp_path / "codes.csv").read_text().startswith("code\n")
+
+
+def test_state_swing(tmp_path):
+    conversions = [{"residue": 0.004 * (-1) ** (index // 3)} for index in range(COUNT)]
+    found, _ = figures(tmp_path, conversions)
+    v1 = v2 = 0.0
+    states = []
+    for settings in conversions:
+        v1 = 0.75 * v1 + 0.25 * settings["residue"]
+        v2 = 0.75 * v2 + 0.25 * v1
+        states.append((v1, v2))
+    v1s, v2s = np.array(states).T
+    assert found["v1pp_mv"] == pytest.approx(np.ptp(v1s) * 1e3, rel=1e-3)
+    assert found["v2pp_mv"] == pytest.approx(np.ptp(v2s) * 1e3, rel=1e-3)

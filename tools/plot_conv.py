@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from leons.convpost import conversions, read_table  # noqa: E402
+from leons.convpost import conversions, read_table, sharing  # noqa: E402
 
 
 def main():
@@ -42,9 +42,10 @@ def main():
     upper.legend(loc="upper right", fontsize=8)
     upper.grid(alpha=0.3)
 
-    time = table["time"] * 1e6
-    lower.plot(time, table["v1d"] * 1e3, linewidth=0.8, label="V1P - V1N")
-    lower.plot(time, table["v2d"] * 1e3, linewidth=0.8, label="V2P - V2N")
+    # States after each sharing step; the decisions' kickback spikes are left out
+    _, _, v1, v2 = sharing(table, half, found, lsb)
+    lower.step(starts[: len(v1)] * 1e6, v1 * 1e3, where="post", label="V1P - V1N after S1")
+    lower.step(starts[: len(v2)] * 1e6, v2 * 1e3, where="post", label="V2P - V2N after S2")
     lower.set_xlabel("time (us)")
     lower.set_ylabel("mV")
     lower.legend(loc="upper right", fontsize=8)

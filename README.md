@@ -27,7 +27,75 @@ digitizes multiplexed biopotential and PPG channels on a wearable sensor hub.
           ▼ DOUT[5:0], FLAG, DRDY
 ```
 
-RESULTS_TABLE
+## Results
+
+The table below holds every row of the specification and the rows of the
+project's own, as run by `signoff sim signoff/leons.toml` with all benches at
+their corners on one thread a run (the same runs that `make test` makes). Every
+transistor figure comes from the schematics, since no block is drawn yet. The
+worst corner is named with each figure. The model, logic and flow rows are
+pending, as listed in `signoff/pending`.
+
+| Row | Limit | Figure (worst corner) | Status | View | Run |
+|---|---|---|---|---|---|
+| sndr | at least 64 dB | none | pending | model | model not built |
+| sfdr | at least 68 dB | none | pending | model | model not built |
+| gain1 | 2.85 to 3.15 | 2.869 (ff_1v98_85, sample 1 of 3) | met | schematic | cmp_gain |
+| gain2 | 11.4 to 12.6 | 11.475 (ff_1v98_85, sample 3 of 3) | met | schematic | cmp_gain |
+| b1 | 0.72 to 0.78 | 0.748 (ff_1v98_85) | met | schematic | integ |
+| b2 | 0.72 to 0.78 | 0.752 (ss_1v62_m20) | met | schematic | integ |
+| noise | at most 600 uV | 749 uV (ff_1v98_85), a .noise estimate | pending | schematic | cmp_noise |
+| conv_time | at most 400 ns | 215.7 ns (ss_1v62_m20) | met | schematic | conv |
+| power | at most 80 uW | 74.3 uW (tt_1v80_27), logic not counted | open | schematic | conv |
+| function_tt | at most 0.5 LSB | 0.054 LSB (tt_1v80_27) | met | schematic | conv |
+| function | at most 0.5 LSB | 0.061 LSB (ff_1v98_85) | met | schematic | conv |
+| agree | at most 0.25 LSB | none | pending | model | model not built |
+| logic_bench, logic_reset | 0 | none | pending | | not built |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | pending | | not built |
+| share_b1 (own) | 0.72 to 0.78 | 0.760 (ss_1v62_m20) | met | schematic | conv |
+| share_b2 (own) | 0.72 to 0.78 | 0.765 (ff_1v98_85) | met | schematic | conv |
+| decisions (own) | 0 misses | 0 | met | schematic | conv |
+| trk_gap (own) | at least 1 ns | 1.73 ns (ff_1v98_85) | met | schematic | conv |
+| startup (own) | at most 20 conversions | 0 | met | schematic | startup |
+| meta_complete (own) | at least 3 | 3 | met | schematic | metastability |
+| meta_flag (own) | at least 1 | 0 | pending | schematic | metastability |
+| duty10_flags, duty90_flags (own) | 0 | 0 | met | schematic | duty10, duty90 |
+| duty10_codes, duty90_codes (own) | at most 3.5 LSB | 1.14 LSB (ff_1v98_85) | met | schematic | duty10, duty90 |
+
+The power row passes on its figure, but the logic's own power is still to be
+added from the flow report, so it is kept open in the pending list.
+
+The integrators work in the whole converter. Over the 100 conversions at
+tt_1v80_27 the differential state of C1 after each S1 step spans 6.1 mV and
+that of C2 after each S2 step spans 1.0 mV (conv.v1pp_mv and conv.v2pp_mv),
+and the plot below shows the codes against the input with both states.
+
+![conv at tt_1v80_27](doc/conv_tt.png)
+
+The plot is written by `python3 tools/plot_conv.py RAW doc/conv_tt.png` from the
+raw file of the conv run at tt_1v80_27.
+
+### Run times
+
+Each bench runs on one ngspice thread. The times below are wall times of the
+runs above, eight at a time on eight cores.
+
+| Bench | Corner | Wall time |
+|---|---|---|
+| cmp_gain | tt_1v80_27, one sample | 111 s |
+| cmp_noise | tt_1v80_27 | 31 s |
+| integ | tt_1v80_27 | 33 s |
+| conv, 100 conversions | tt_1v80_27 | 62 min |
+| conv, 100 conversions | ss_1v62_m20 | 63 min |
+| conv, 100 conversions | ff_1v98_85 | 60 min |
+| conv, 10 conversions, before the solver settings | tt_1v80_27 | 17 min |
+| startup, 22 conversions | tt_1v80_27 | 14 min |
+| metastability, 3 conversions | tt_1v80_27 | 115 s |
+| duty10, duty90, 12 conversions | tt_1v80_27 | 508 s, 455 s |
+
+100 conversions take far more than the 10-minute budget. The solver settings
+that were tried are recorded in the design failures, and the run time stays on
+the pending list.
 
 ## Use
 
@@ -45,7 +113,8 @@ list in `signoff/pending`.
 | `make cosim` | the Verilator library of the logic for d_cosim, in `build/cosim/` |
 | `python -m leons.spectrum codes.csv --osr 32` | SNDR, SFDR, ENOB and the signal bin of a code record |
 
-The Python packages are numpy and pytest, which `.ci/run` installs.
+The Python packages are numpy and pytest, which `.ci/run` installs, and
+matplotlib for the plot tool.
 
 ## Repository
 
