@@ -95,7 +95,8 @@ runs above, eight at a time on eight cores.
 
 100 conversions take far more than the 10-minute budget. The solver settings
 that were tried are recorded in the design failures, and the run time stays on
-the pending list.
+the pending list. One run of `.ci/run` from a clean clone took 61 minutes and
+ended in `SIGNOFF OPEN`.
 
 ## Use
 
