@@ -123,11 +123,16 @@ def logic_level(table, name, moment):
     return at(table, name, moment) > at(table, "vdd", moment) / 2
 
 
+def scales(table):
+    """The logic threshold (half of VDD) and the quantizer's LSB of a run, in volts."""
+    return float(np.mean(table["vdd"])) / 2, 2 * float(np.mean(table["vrefp"] - table["vrefn"])) / 64
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 def conversions(table, half):
-    """(sampling edge, DRDY rise, code) of every conversion, in order."""
+    """(sampling edge, DRDY rise, code, flag) of every conversion, in order."""
     time = table["time"]
     clock = crossings(time, table["clk"], half)
     ready = crossings(time, table["drdy"], half)
@@ -154,7 +159,7 @@ def function_error(table, found, lsb):
 
 def settling(table, found, lsb):
     """Longest time from the rise of TRK until every bottom plate follows the input and the top plates meet, within 0.1 LSB."""
-    time, half = table["time"], float(np.mean(table["vdd"])) / 2
+    time, (half, _) = table["time"], scales(table)
     starts = crossings(time, table["trk"], half)
     clock = [start for start, _, _, _ in found]
     worst = 0.0
@@ -262,8 +267,7 @@ def track_gap(table, half):
 
 
 def figures(table):
-    half = float(np.mean(table["vdd"])) / 2
-    lsb = 2 * float(np.mean(table["vrefp"] - table["vrefn"])) / 64
+    half, lsb = scales(table)
     found = conversions(table, half)
     busy = max(ready - start for start, ready, _, _ in found)
     settle = settling(table, found, lsb)
@@ -298,8 +302,7 @@ def limit_figures(table):
     as valid when it is unflagged and within 3.5 LSB, which leaves room for the
     path gains' tolerance.
     """
-    half = float(np.mean(table["vdd"])) / 2
-    lsb = 2 * float(np.mean(table["vrefp"] - table["vrefn"])) / 64
+    half, lsb = scales(table)
     found = conversions(table, half)
     deviation = code_deviation(table, found, lsb)
     valid = [not flag and error <= CODE_BOUND_LSB for (_, _, _, flag), error in zip(found, deviation)]

@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from leons.convpost import conversions, read_table, sharing  # noqa: E402
+from leons.convpost import conversions, read_table, scales, sharing  # noqa: E402
 
 
 def main():
@@ -28,8 +28,7 @@ def main():
     arguments = parser.parse_args()
 
     table = read_table(arguments.raw)
-    half = float(np.mean(table["vdd"])) / 2
-    lsb = 2 * float(np.mean(table["vrefp"] - table["vrefn"])) / 64
+    half, lsb = scales(table)
     found = conversions(table, half)
     starts = np.array([start for start, _, _, _ in found])
     codes = np.array([code for _, _, code, _ in found]) - 32
