@@ -1,4 +1,4 @@
-LEONS converter, start-up from V1 = V2 = 0 V after a short reset
+LEONS converter, start-up from V1, V2 and the comparator tails at 0 V after a short reset
 * ------------------------------------------------------------------------------
 * startup.sp     converter limit case on transistors
 * ------------------------------------------------------------------------------
@@ -8,8 +8,11 @@ LEONS converter, start-up from V1 = V2 = 0 V after a short reset
 .param treset = 20n
 .include $ROOT/benches/adc_bench.inc
 
-* Both integrators start at 0 V, so the V1 and V2 pairs are off
+* Both integrators and the comparator's three tails start at 0 V, as after
+* power-up. The tails are self-biased by their refresh capacitors, and the
+* V1 and V2 pairs start far from their working point.
 .ic v(xadc.v1p)=0 v(xadc.v1n)=0 v(xadc.v2p)=0 v(xadc.v2n)=0
+.ic v(xadc.xcore.xcmp.t0)=0 v(xadc.xcore.xcmp.t1)=0 v(xadc.xcore.xcmp.t2)=0
 
 .control
 set num_threads=1

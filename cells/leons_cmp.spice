@@ -9,119 +9,98 @@
 * ------------------------------------------------------------------------------
 XB1N CLKB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 XB1P CLKB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.37 as=0.37 pd=3.14 ps=3.14
-XB2N CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB2P CLKD CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB2N CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2P CLKD CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Preamplifier
 * ------------------------------------------------------------------------------
-* output precharge
-XPP DP CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPN DN CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The input pairs are PMOS because the kit's PMOS channel noise is a third of
+* the NMOS's at the same current: 0.5 to 0.7 times full shot noise against 1.6
+* to 2.9 (single-device .noise runs at tt_1v80_27 and ff_1v98_85, L = 0.15 to
+* 2 um). Each pair draws from its own tail, so a common-mode offset between
+* TOP, V1 and V2 moves a pair's charge by the offset over VDD minus its tail,
+* not exponentially as on a shared source.
 
-* residue pair, unit 12/0.35
-* gm/ID 17 at VGS 0.7, 7 at 0.9 (tables/nfet_01v8_tt_1v80_27.csv)
-XM0P DP INP S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM0N DN INN S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* outputs reset to VSS, 0.5 pF loads
+XRDP DP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRDN DN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLP DP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCLN DN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* first integrator pair, three units a side
-XM1P0 DP V1P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM1P1 DP V1P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM1P2 DP V1P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM1N0 DN V1N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM1N1 DN V1N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM1N2 DN V1N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* pairs 1 : 3 : 12, unit 24/0.35, about 0.5 uA/um in the integration
+* A unit of 48 um ran deeper in weak inversion and was quieter, but its linear
+* range of 2 n kT/q is narrower than the offset that the pairs' mismatch leaves
+* at the residue input (sigma 3.1 mV a 48/0.35 unit, 4 units' worth referred
+* to the residue), and g2 read up to 16 at ss_1v62_m20 with mismatch.
+XM0P DP INP S0 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM0N DN INN S0 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM1P DP V1P S1 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=3 m=3
+XM1N DN V1N S1 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=3 m=3
+XM2P DP V2P S2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=12 m=12
+XM2N DN V2N S2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=12 m=12
 
-* second integrator pair, twelve units a side
-XM2P0  DP V2P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2P1  DP V2P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2P2  DP V2P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2P3  DP V2P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2P4  DP V2P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2P5  DP V2P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2P6  DP V2P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2P7  DP V2P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2P8  DP V2P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2P9  DP V2P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2P10 DP V2P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2P11 DP V2P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N0  DN V2N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N1  DN V2N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N2  DN V2N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N3  DN V2N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N4  DN V2N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N5  DN V2N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N6  DN V2N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N7  DN V2N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N8  DN V2N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N9  DN V2N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N10 DN V2N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N11 DN V2N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Refreshed tails. A tail capacitor T is never reset. In every reset its small
+* refresh capacitor RF is charged to VDD, and in every decision RF is shared
+* onto T while T feeds the pair. The tail then settles, within about eight
+* decisions of start-up, where a decision draws exactly the charge that RF
+* brings, Cd (VDD - T). This holds the pairs just above weak inversion at
+* every corner, where an emptied or fully recharged tail would spend most of
+* its charge in strong inversion.
+XTS0 S0  TENB T0  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTS1 S1  TENB T1  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3
+XTS2 S2  TENB T2  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12
+XRA0 RF0 TENB T0  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRA1 RF1 TENB T1  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=3 m=3
+XRA2 RF2 TENB T2  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=12 m=12
+XRB0 RF0 RFB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB1 RF1 RFB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=3 m=3
+XRB2 RF2 RFB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=12 m=12
 
-* gate dummies, source and drain on S
-* When S falls at the start of a decision, every gate on an input node gives
-* channel charge to it. The dummies bring the top plates and V1 to the kick per
-* unit of node capacitance that V2 sees (twelve pair units on C2 = 3 C'), so the
-* pairs keep their 1:3:12 current ratio in weak inversion. A dummy channel is not
-* pinched off and takes about 1.5 times the charge of a pair device, so the top
-* plates get 2.375 units and V1 7.125. The fractions centre g2 over the corners.
-XG0P0 S INP S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG0P1 S INP S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG0P2 S INP S VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.31 as=1.31 pd=9.58 ps=9.58
-XG0N0 S INN S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG0N1 S INN S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG0N2 S INN S VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.31 as=1.31 pd=9.58 ps=9.58
-XG1P0 S V1P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1P1 S V1P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1P2 S V1P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1P3 S V1P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1P4 S V1P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1P5 S V1P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1P6 S V1P S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1P7 S V1P S VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XG1N0 S V1N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1N1 S V1N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1N2 S V1N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1N3 S V1N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1N4 S V1N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1N5 S V1N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1N6 S V1N S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XG1N7 S V1N S VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* MOS capacitors in inversion, T and RF stay above 0.9 V. Ct = 0.7 pF and
+* Cd = 0.15 pF a unit. The second pair's tail is 0.5% larger because its gates
+* take four times the source kick per unit of node capacitance (12 units on
+* 3 C'), which lowers its share when the tail switch closes.
+XCT0 VSS T0  VSS VSS sky130_fd_pr__nfet_01v8 w=10   l=8   ad=2.9  as=2.9  pd=20.58 ps=20.58
+XCT1 VSS T1  VSS VSS sky130_fd_pr__nfet_01v8 w=10   l=8   ad=2.9  as=2.9  pd=20.58 ps=20.58 mult=3 m=3
+XCT2 VSS T2  VSS VSS sky130_fd_pr__nfet_01v8 w=10.05 l=8  ad=2.91 as=2.91 pd=20.68 ps=20.68 mult=12 m=12
+XCD0 VSS RF0 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2  l=2.5 ad=2.09 as=2.09 pd=14.98 ps=14.98
+XCD1 VSS RF1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2  l=2.5 ad=2.09 as=2.09 pd=14.98 ps=14.98 mult=3 m=3
+XCD2 VSS RF2 VSS VSS sky130_fd_pr__nfet_01v8 w=7.24 l=2.5 ad=2.1  as=2.1  pd=15.06 ps=15.06 mult=12 m=12
 
-* tail switch, reset and capacitor
-* The tail switch opens as soon as RDY rises, so that the tail stops drawing
-* charge from the outputs once the latch has decided.
-XEN S  TEN  T   VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58
-XTR T  CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XT1N TEN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2N TEN RDY  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT1P TS  CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT2P TEN RDY  TS  VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail enable, TEN = CLKC and not RDY
+* The tail opens as soon as RDY rises, so that it stops drawing charge once
+* the latch has decided.
+XT1N TEN  CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2N TEN  RDY  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1P TS   CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2P TEN  RDY  TS  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT3N TENB TEN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3P TENB TEN  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Both load and tail capacitors are MOS gates held in inversion (VGS above 0.9 V
-* at every corner), 4x denser than MIM. Neither sets a path gain, so MIM
-* matching buys nothing here.
-* tail 12 pF, gate on T, channel at VDD
-XCT VDD T VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=24 m=24
-* loads 1.3 pF, gate on DP and DN
-XCLP VSS DP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCLN VSS DN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* refresh enable, RFB low while TENB and CLKB are both high
+* RF charges only after it has left T and leaves VDD before it meets T again,
+* so VDD never shorts onto a tail, also on a forced decision.
+XF1N RFB  TENB F1  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF2N F1   CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF1P RFB  TENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF2P RFB  CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Latch timing
 * ------------------------------------------------------------------------------
-* The middle stage is enabled a fixed delay after CLKC rises, so that the
-* preamplifier integrates into weak inversion at every corner. A threshold on
-* the falling DP and DN fires within 1 ns at ff_1v98_85, near the start of
-* the integration, and not within 10 ns at ss_1v62_m20.
-XD1N DL1 CLKD VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD1P DL1 CLKD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD2N DL2 DL1  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD2P DL2 DL1  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD3N DL3 DL2  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD3P DL3 DL2  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD4N DL4 DL3  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD4P DL4 DL3  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The middle stage is enabled a fixed delay after CLKC rises. A long NMOS
+* discharges a MIM load and a wide PMOS recharges it at once, so only the rising
+* edge of DL4 is delayed, and the cell is ready again within a nanosecond,
+* because CLKC stays low for under 5 ns between the decisions of a conversion.
+* The MIM sets the delay, so the few femtofarads of wiring that a drawn
+* inverter chain gains do not move it. The restoring inverter has long channels
+* to limit its crowbar current on the slow ramp.
+XDN DN1 CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDP DN1 CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDC DN1 VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XDRN DL4 DN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDRP DL4 DN1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * enable, low while CLKD and its delayed copy are both high
 XE1N ENB CLKD E1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -132,18 +111,20 @@ XE2P ENB DL4  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 * ------------------------------------------------------------------------------
 * Middle stage
 * ------------------------------------------------------------------------------
-* 5 uA/um at VSG 0.8 (tables/pfet_01v8_lvt_ss_1v62_m20.csv)
+* The side whose preamplifier output has risen less turns its PMOS on harder.
+* Its inputs are long for matching, because the preamplifier's gain is only
+* 2 to 10 and a 4/0.35 pair gave 20 to 80 mV of offset at ss_1v62_m20.
 XMH VM ENB VDD VDD sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIP IP DP  VM  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIN IN DN  VM  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIP IP DP  VM  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIN IN DN  VM  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7  ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRP IP CLKB VSS VSS sky130_fd_pr__nfet_01v8    w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN IN CLKB VSS VSS sky130_fd_pr__nfet_01v8    w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
-XL1 X IP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2 Y IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL1 X IP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL2 Y IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL3 A B X   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL4 B A Y   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL5 A B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -156,7 +137,10 @@ XL9  X CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58
 XL10 Y CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * force, pulls A low so that OUTP wins
-XF A FORCE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* B carries an equal device held off, because the unmatched drain load on A
+* alone gave 4 to 11 mV of offset.
+XF  A FORCE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFB B VSS   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Outputs

@@ -10,13 +10,13 @@
 * Each array is the CDAC unit (2.5 um x 2.5 um) with m, so that its ratio to the
 * CDAC tracks the MIM edge bias at every corner. One instance keeps the run short,
 * and mult gives the array its own reduced mismatch sigma.
-* 200 and 203 units give b1 = b2 = 0.75 at tt_1v80_27 in the integ bench. C2 has
-* more units because the comparator's gate dummies add more to the top plates
-* than its second pair adds to V2.
+* 200 and 196 units give b1 = b2 = 0.750 at tt_1v80_27 in the integ bench. C2
+* has fewer units because the second pair's twelve gates on V2 count as part of
+* C2, and the residue pair's one gate adds less to C'.
 XC1P V1P VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=200 m=200
 XC1N V1N VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=200 m=200
-XC2P V2P VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=203 m=203
-XC2N V2N VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=203 m=203
+XC2P V2P VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=196 m=196
+XC2N V2N VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=196 m=196
 
 * ------------------------------------------------------------------------------
 * Switch drivers

@@ -9,10 +9,12 @@ LEONS design review table
 1. Findings
 ===========
 
-The plan was reviewed twice before design work. Each finding below is a case
-that failed on paper, with its severity, the fix taken and the test or run that
-covers it now. Cases DR1 to DR6 come from the first review and DR7 to DR10 from
-the second. A cover marked pending is listed in ``signoff/pending``.
+The plan was reviewed twice before design work, and the first cut was reviewed
+once it converted. Each finding below is a case that failed on paper or in a
+run, with its severity, the fix taken and the test or run that covers it now.
+Cases DR1 to DR6 come from the first review, DR7 to DR10 from the second and
+DR11 to DR15 from the review of the first cut. A cover marked pending is
+listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +111,51 @@ the second. A cover marked pending is listed in ``signoff/pending``.
      - The integ bench holds leons_clkgen, whose SREQ to SACK delay at the
        same corner, plus the bridge delays, times S1 and S2.
      - Rows b1 and b2 at every corner.
+   * - DR11
+     - The comparator missed the noise row at every corner (622 to 749 uV)
+       while spending 5.05 pJ a decision at tt_1v80_27, twice its budget. The
+       emptied tail started every decision in strong inversion.
+     - serious
+     - PMOS input pairs, whose channel noise in the kit is a third of the
+       NMOS's, each on a refreshed tail that settles just above weak inversion
+       at every corner. 502 to 565 uV at 2.60 pJ.
+     - Row noise at every corner, with ``cmp_noise.e_pj`` printed beside it.
+       The 2.5 pJ budget is missed by 4% (design failures, section 3.5).
+   * - DR12
+     - g1 and g2 passed within 0.7% of their limits at ff_1v98_85, balanced
+       by dummy gate loads whose charge extraction would change.
+     - serious
+     - The dummies are gone. Each pair has its own tail, and the second
+       pair's is 0.5% larger against its larger source kick. cmp_gain takes
+       its trip points at the loop's operating point. With three samples g1 is
+       2.98 to 3.04 and g2 11.76 to 12.15 over the corners.
+     - Rows gain1 and gain2 with three samples at every corner, core_gain2 on
+       the extracted core, and ``make sensitivity`` with the top-plate
+       capacitance 15% above and below its value.
+   * - DR13
+     - Only sharing sets the common mode of C1 and C2, and on a shared source
+       a common-mode offset of a few millivolts moves the path gains by 1.6%
+       a millivolt.
+     - serious
+     - Separate tails make a pair's share depend on the offset over VDD minus
+       its tail, not exponentially. A 10 mV offset on V2 moves g2 by 2.5% at
+       ss_1v62_m20 and less at the other corners.
+     - Project rows v1_cm and v2_cm of conv at every corner, and ``make
+       sensitivity`` with V2's common mode 10 mV off.
+   * - DR14
+     - A zero input never made the latch metastable in simulation, so FORCE
+       never acted and meta_flag read 0.
+     - moderate
+     - A bench of the clock generator alone in which a kit cell withholds RDY
+       shows FORCE after the timeout and its release. meta_flag stays a
+       listed miss, and the FLAG of a forced decision comes with the logic.
+     - Project rows force_timeout and force_release of clkgen_force at every
+       corner. meta_flag and forced-flag are pending.
+   * - DR15
+     - 100 conversions took 29 to 63 minutes a corner, and CI 38 to 66
+       minutes, against a budget of half the first cut's time.
+     - serious
+     - Solver settings and merged units were tried and recorded. None kept
+       the comparator's decisions while halving the time.
+     - The design failures, section 5, and the open item conv-runtime.
+

@@ -127,6 +127,133 @@ The dummy gate loads moved noise and energy by less than 1%. A smaller source
 step at the start of integration, from a tail that is not emptied to 0 V, is
 the next attempt for both rows.
 
+3.5 Noise met with PMOS pairs on refreshed tails
+------------------------------------------------
+
+This is the noise row's third attempt, and it meets the row. Single-device
+.noise runs at tt_1v80_27 and ff_1v98_85 show that the kit's PMOS channel noise
+is 0.5 to 0.7 times full shot noise at L = 0.35 to 2 um, against 1.6 to 2.9 for
+nfet_01v8, so a PMOS pair gives about a third of the noise variance for the
+same charge. A PMOS tail that is fully recharged to VDD before every decision
+was worked through on paper and not built. It starts at VSG = VDD - VCM, which
+is 0.72 V at ss_1v62_m20 and 1.08 V at ff_1v98_85, so the pairs would again
+spend most of their charge in strong inversion at the fast corner.
+
+The tail that is not emptied became a refreshed tail. Each pair has its own
+tail capacitor, which is never reset, and a small refresh capacitor that is
+charged to VDD in every reset and shared onto the tail in every decision. The
+tail settles where a decision draws the refresh charge Cd (VDD - T), just above
+weak inversion at every corner. The runs below are ``signoff sim`` cmp_noise on
+scratch copies of the comparator, the last one on the kept netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair unit, refresh capacitor, window
+     - Noise at ss, tt, ff (uV)
+     - Energy at tt (pJ)
+     - Result
+   * - 32/0.35, 0.085 pF, 4 inverters L = 2
+     - no decision, 589, 655
+     - 2.08
+     - the middle stage never fired at ss_1v62_m20, whose outputs rose to
+       0.36 V only
+   * - 48/0.35, 0.13 pF, 4 inverters L = 2
+     - 598, 520, 561
+     - 2.29
+     - met, but see 3.6
+   * - 48/0.35, 0.12 pF, 4 inverters L = 2.5
+     - 550, 476, 500
+     - 2.50
+     - met, but see 3.6
+   * - 24/0.35, 0.13 pF, 4 inverters L = 2.5, larger middle stage
+     - 565, 502, 554
+     - 2.60
+     - met, but see 3.10 and the crossing below
+   * - 24/0.35, 0.15 pF, MIM-loaded delay, larger middle stage
+     - 538, 489, 552
+     - 2.73
+     - kept
+
+Two inverters of L = 3.5 um in place of four of 2.5 um saved 0.26 pJ but gave
+630 uV at ss_1v62_m20, because their shorter window integrates the charge at a
+higher current density. With the pair bodies on their own sources, L = 0.5 um
+gave 632 to 704 uV and L = 0.7 um 724 to 836 uV, because the longer channel
+raises the threshold and the tail then settles closer to VDD.
+
+At the crossing of the fast corner with the low supply and 85 C, 0.13 pF gave
+615 uV, because the tail then settles only 0.47 V below VDD. The refresh
+capacitor became 0.15 pF, which gives 597 uV there (``make crossings``).
+
+The energy of 2.73 pJ a decision at tt_1v80_27 misses the 2.5 pJ budget by 9%.
+The refresh charge is 1.8 pJ of it, and the clock buffers, delay cell, tail
+logic, middle stage and latch take the rest.
+
+3.6 Path gains compressed by the pairs' offset
+----------------------------------------------
+
+With 48/0.35 pair units, cmp_gain with three mismatch samples gave g2 of 13.1
+to 16.0 and g1 up to 4.0 at ss_1v62_m20. A 48/0.35 pfet_01v8_lvt unit has a
+threshold sigma of 3.1 mV (20 samples at tt_1v80_27), about three times that
+of an nfet_01v8 of the same area. The V1 and V2 pairs' mismatch reaches the
+residue input multiplied by their gains, four units' worth in all, and the old
+bench found the trips with V1 = V2 = 0, where the residue pair carries that
+whole offset. In weak inversion at -20 C its linear range is about 57 mV, and
+a residue offset of 36 mV lowered its gm by 5%, which raised g1 and g2 by 5%
+(deterministic V2 offset of 3 mV, ``signoff sim`` at ss_1v62_m20).
+
+The middle stage and the latch added 20 to 80 mV of offset at ss_1v62_m20,
+where the preamplifier's gain is lowest. Their input devices became 8/0.7 and
+4/0.5, which brought the spread at ff_1v98_85 from 34 mV to 8 mV. The pair unit
+became 24/0.35, which runs nearer moderate inversion.
+
+In the converter the integrators settle where r = v1 = v2 = -offset/16, so the
+residue pair works near its own balance. cmp_gain now first finds the one
+differential level on TOP, V1 and V2 together that balances the comparator,
+and takes the trip points around it. With three samples this gives g1 of 2.98
+to 3.04 and g2 of 11.76 to 12.15 over the three corners.
+
+3.7 Preamplifier outputs saturated at ff_1v98_85
+-------------------------------------------------
+
+With 0.2 pF loads and 40 um units, the outputs rose to the pairs' sources
+within 3 ns at ff_1v98_85, before the middle stage was enabled, and cmp_gain
+found no trip point. The loads are now 0.5 pF MIM, which keeps DP and DN below
+0.65 V halfway through the window at ff_1v98_85.
+
+3.8 Static current from a shared node name
+------------------------------------------
+
+A scratch copy drew 430 uA in every reset, and RDY sat at 0.91 V. The refresh
+capacitor of the first pair and the inner node of the RDY gate were both named
+R1. The refresh nodes are now RF0 to RF2.
+
+3.9 Offset from the FORCE device
+--------------------------------
+
+The FORCE transistor loads the latch node A alone, which gave a systematic
+offset of 4 to 11 mV. B now carries an equal device held off, and the offset
+without mismatch is 0.3 to 0.8 mV.
+
+3.10 Early decisions from a slow delay line
+-------------------------------------------
+
+In the converter at tt_1v80_27 every other decision came 1.3 ns after CLKC,
+with the preamplifier barely started, and conv gave 210 decision misses and a
+function error of 1.23 LSB (``signoff sim`` conv). The start-up run at
+ss_1v62_m20 never settled. CLKC stays low for under 5 ns between the decisions
+of a conversion, and the four long-channel inverters that delay the middle
+stage's enable had not returned in that time, so the next decision was enabled
+at once. cmp_noise and cmp_gain had left CLKC low for 15 ns and did not show
+it. Both benches now leave it low for 5 ns.
+
+Inverters with a long device for the delayed edge and a short one for the
+return fixed the timing on the schematic. On the extracted core their nodes
+gained 4 to 5 fF of wiring each, which stretched the delay at ss_1v62_m20 from
+11.5 to 17.4 ns, beyond the clock's high time, so no decision completed. The
+delay is now one cell with a 42 fF MIM load, discharged by a long NMOS and
+recharged by a wide PMOS.
+
 4. Clock generator and logic
 ============================
 
@@ -222,3 +349,99 @@ others.
 With the kept settings a conversion costs about 30 s at tt_1v80_27, so 100
 conversions still take far over 10 minutes. The remaining cost is the device
 count and the comparator's fast edges, and the run time is listed as open.
+
+A second round of trials was timed against the first cut's deck, which holds
+the kept settings above. Each trial ran together with that deck on the same
+machine at tt_1v80_27. Screening covered two conversions, and the codes and the
+differential states of C1 and C2 at each rise of DRDY were compared with a run
+at reltol=1e-5 and a 0.5 ns largest step, which the first cut's deck matches
+within 0.11 uV. ngspice's statistics (``rusage all``) put 75% of the time in
+device evaluation, with 4.3 Newton iterations on each time point tried and 26%
+of the points rejected. A conversion takes about 1,500 time points, 1,400 of
+them in the 150 ns after the sampling edge, where truncation error holds the
+steps at 10 to 40 ps.
+
+The table below gives each run time as a ratio to the first cut's deck. A ratio
+marked "points" is the ratio of accepted time points, for a trial that was not
+timed side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Run time
+     - Codes and states
+     - Kept
+   * - xtrtol=2
+     - 0.72 on two conversions, 0.74 on 100
+     - same on two conversions. Over 100 (with the CDAC groups merged as
+       below), a decision on 7.3 mV went the wrong way in the fourth
+       conversion and 43 of 600 decisions missed the sign of top + 3 V1 +
+       12 V2. Alone over six, a decision on 25.8 mV went wrong in the fourth.
+     - no
+   * - xtrtol=3 with xmu=0.4
+     - 0.63 (points)
+     - a decision on 42.7 mV wrong in the first conversion
+     - no
+   * - xtrtol=7 with chgtol=1.4e-15, which keeps the tolerance of small charges
+     - 0.72
+     - the first decision (-24.3 mV) wrong
+     - no
+   * - chgtol=1e-13
+     - 0.47 (points)
+     - the first decision (-24.3 mV) wrong
+     - no
+   * - method=gear with xtrtol=7
+     - 0.64 (points)
+     - the first decision wrong
+     - no
+   * - reltol=2e-3
+     - 0.77
+     - a decision on 9.5 mV wrong in the first conversion
+     - no
+   * - bypass=1
+     - 0.74
+     - V1 off by 216 uV and V2 by 62 uV
+     - no
+   * - xmu=0.4, a damped trapezoidal rule
+     - 0.99 (points)
+     - same
+     - no, it ends the ringing of CLKC from step to step, but other charges
+       still bind the steps
+   * - vntol=1e-5, abstol=1e-11, print step 1 ns or minbreak=0.2 ns
+     - 1.00 (points), 0.97 to 1.01 where timed
+     - same
+     - no
+   * - Largest step 10 ns
+     - 0.95 on 20 conversions
+     - same codes over 20 conversions, V1 and V2 within 2.8 uV, but S1 down
+       to 15.2 ns and the busy time up to 5.5 ns shorter
+     - no
+   * - Five nodes saved in place of the 47 that the post script reads
+     - 1.04
+     - not compared
+     - no, saving costs nothing measurable
+   * - Each CDAC group as one MIM instance with mult and m
+     - 0.97 on two conversions, 1.01 on 20
+     - same codes over 20 conversions, V1 and V2 within 1.1 uV
+     - no, as it saves nothing
+
+Every setting that lengthens the steps in the decisions fails in the
+comparator first. It decides inputs of 7 to 42 mV the wrong way while C1 and
+C2 still agree within 0.6 uV, and the first wrong decision can come after
+several good conversions, so a setting must hold over 20 conversions at least.
+
+S1 and S2 are timed by the slow ramp of the clock generator's sharing delay,
+whose crossing moves with the largest step. With a 0.5 ns step they last
+19.05 ns. The first cut's 2 ns step already gives 17.4 to 18.2 ns and a busy
+time 2 ns shorter, which the conv_time row's margin covers.
+
+The breakpoints of the logic's events are not the cost. A trial deck with
+0.5 ns edges on the bridges, kept for this count alone, took 3,454 points
+against 3,478.
+
+The comparator holds 51 parallel units (the three and twelve units of the V1
+and V2 pairs and the dummy gates). Merged into 12 instances with mult and m on
+a copy of the block, they gave 0.87 with the same codes and states within
+0.3 uV on two conversions. That change belongs to the comparator's redesign.
+The run time stays open.

@@ -67,6 +67,9 @@ def derive(nodes):
     table["vin"] = nodes["vinp"] - nodes["vinn"]
     for name, (positive, negative) in PAIRS.items():
         table[name] = nodes[f"xadc.{positive}"] - nodes[f"xadc.{negative}"]
+    for name in ("top", "v1", "v2"):
+        positive, negative = PAIRS[f"{name}d"]
+        table[f"{name}c"] = (nodes[f"xadc.{positive}"] + nodes[f"xadc.{negative}"]) / 2
     return table
 
 
@@ -255,6 +258,20 @@ def decision_misses(table, half):
     return misses
 
 
+def common_mode_offsets(table, half):
+    """Signed largest offset of the common mode of V1 and of V2 from that of the top plates, at each CLKC rise."""
+    time = table["time"]
+    strobes = crossings(time, table["clkc"], half)
+    if not len(strobes):
+        raise ConvError("CLKC never rises, so the common modes can't be taken")
+    top = np.interp(strobes, time, table["topc"])
+    worst = []
+    for name in ("v1c", "v2c"):
+        offset = np.interp(strobes, time, table[name]) - top
+        worst.append(float(offset[np.argmax(np.abs(offset))]))
+    return worst
+
+
 def track_gap(table, half):
     """Shortest delay from the fall of TRKT to the fall of TRK."""
     time = table["time"]
@@ -272,6 +289,7 @@ def figures(table):
     busy = max(ready - start for start, ready, _, _ in found)
     settle = settling(table, found, lsb)
     b1, b2, v1, v2 = sharing(table, half, found, lsb)
+    v1_cm, v2_cm = common_mode_offsets(table, half)
     return {
         "err_lsb":     function_error(table, found, lsb),
         "t_conv_ns":   (busy + settle) * 1e9,
@@ -280,6 +298,8 @@ def figures(table):
         "p_uw":        power(table, found[0][0], found[-1][0]) * 1e6,
         "v1pp_mv":     float(np.ptp(v1)) * 1e3,
         "v2pp_mv":     float(np.ptp(v2)) * 1e3,
+        "v1_cm_mv":    v1_cm * 1e3,
+        "v2_cm_mv":    v2_cm * 1e3,
         "share_b1":    b1,
         "share_b2":    b2,
         "dec_miss":    decision_misses(table, half),

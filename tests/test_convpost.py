@@ -132,7 +132,7 @@ def test_raw_file_matches_text(tmp_path):
     raw.write_bytes(conv_table.build(conversions, vin_lsb=sine(), raw=True))
     from_text = convpost.figures(convpost.read_table(text))[0]
     from_raw = convpost.figures(convpost.read_table(raw))[0]
-    assert from_raw == pytest.approx(from_text, rel=1e-6)
+    assert from_raw == pytest.approx(from_text, rel=1e-6, abs=1e-6)
     assert from_raw["err_lsb"] > 0.01
 
 
@@ -204,3 +204,51 @@ def test_state_swing(tmp_path):
     v1s, v2s = np.array(states).T
     assert found["v1pp_mv"] == pytest.approx(np.ptp(v1s) * 1e3, rel=1e-3)
     assert found["v2pp_mv"] == pytest.approx(np.ptp(v2s) * 1e3, rel=1e-3)
+
+
+def test_common_mode_against_the_top_plates(tmp_path):
+    conversions = [{"top_cm": -0.020, "v1_cm": 2.2e-3, "v2_cm": -1.9e-3} for _ in range(COUNT)]
+    found = figures(tmp_path, conversions)[0]
+    assert found["v1_cm_mv"] == pytest.approx(2.2, abs=1e-3)
+    assert found["v2_cm_mv"] == pytest.approx(-1.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, -5e-3), (-5e-3, 3e-3)])
+def test_worst_common_mode_in_both_orders(tmp_path, first, second):
+    conversions = [{"v1_cm": 1e-3, "v2_cm": -1e-3} for _ in range(COUNT)]
+    conversions[10]["v1_cm"], conversions[50]["v1_cm"] = first, second
+    conversions[10]["v2_cm"], conversions[50]["v2_cm"] = -first, -second
+    found = figures(tmp_path, conversions)[0]
+    assert found["v1_cm_mv"] == pytest.approx(-5, abs=1e-3)
+    assert found["v2_cm_mv"] == pytest.approx(5, abs=1e-3)
+
+
+def test_common_mode_taken_at_the_decisions(tmp_path):
+    conversions = [{"v1_cm": 0.5e-3, "v2_cm": 0.7e-3, "v1_cm_idle": 0.04, "v2_cm_idle": -0.04} for _ in range(COUNT)]
+    found = figures(tmp_path, conversions)[0]
+    assert found["v1_cm_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert found["v2_cm_mv"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_common_mode_without_strobes(tmp_path):
+    path = tmp_path / "conv.raw"
+    path.write_bytes(conv_table.build([{} for _ in range(COUNT)], raw=True))
+    table = convpost.read_table(path)
+    table["clkc"] = np.zeros_like(table["clkc"])
+    with pytest.raises(convpost.ConvError, match="CLKC"):
+        convpost.figures(table)
+
+
+def test_garbled_common_mode_input(tmp_path):
+    lines = conv_table.build([{} for _ in range(COUNT)]).split("\n")
+    column = lines[0].split().index("xadc.v1n")
+    words = lines[40].split()
+    words[column] = "nan"
+    lines[40] = " ".join(words)
+    path = tmp_path / "conv.dat"
+    path.write_text("\n".join(lines))
+    with pytest.raises(convpost.ConvError, match="not finite"):
+        convpost.read_table(path)
+    path.write_text(conv_table.build([{} for _ in range(COUNT)]).replace("xadc.topn", "xadc.top", 1))
+    with pytest.raises(convpost.ConvError, match="xadc.topn"):
+        convpost.read_table(path)

@@ -4,11 +4,15 @@
 """Piecewise-linear waveforms of a converter run whose figures are known.
 
 Each conversion is a dict that may set code, busy, settle, gap, residue,
-outp_wrong and flag. Times are in seconds, voltages in volts.
+outp_wrong, flag, top_cm, v1_cm, v2_cm, v1_cm_idle and v2_cm_idle. The common
+modes are offsets: top_cm from VCM, v1_cm and v2_cm from the top plates' during
+the decisions, and the idle ones from VCM while the converter tracks. Times are
+in seconds, voltages in volts.
 """
 import numpy as np
 
 VDD      = 1.8
+VCM      = 0.9
 PERIOD   = 500e-9
 EDGE     = 0.1e-9
 LSB      = 2 * (1.2 - 0.6) / 64
@@ -19,7 +23,7 @@ I_VREFN  = -1.5e-6
 NAMES = ("time", "vdd", "vrefp", "vrefn", "vcm", "i_vdd", "i_vrefp", "i_vrefn", "i_vcm",
          "clk", "drdy", "flag", "d5", "d4", "d3", "d2", "d1", "d0", "vin",
          "trkt", "trk", "s1", "s2", "clkc", "rdy", "outp", "topd", "v1d", "v2d",
-         *(f"botd{group}" for group in range(7)))
+         "topc", "v1c", "v2c", *(f"botd{group}" for group in range(7)))
 PAIRS = {"topd": ("topp", "topn"), "v1d": ("v1p", "v1n"), "v2d": ("v2p", "v2n"),
          **{f"botd{group}": (f"botp{group}", f"botn{group}") for group in range(7)}}
 
@@ -29,11 +33,12 @@ def nodes_of(columns):
     nodes = {name: columns[name] for name in ("time", "vdd", "vrefp", "vrefn", "vcm", "clk", "drdy", "flag",
                                               "d5", "d4", "d3", "d2", "d1", "d0")}
     nodes |= {f"v{rail}": -columns[f"i_{rail}"] for rail in ("vdd", "vrefp", "vrefn", "vcm")}
-    nodes |= {"vinp": 0.9 + columns["vin"] / 2, "vinn": 0.9 - columns["vin"] / 2}
+    nodes |= {"vinp": VCM + columns["vin"] / 2, "vinn": VCM - columns["vin"] / 2}
     nodes |= {f"xadc.{name}": columns[name] for name in ("trkt", "trk", "s1", "s2", "clkc", "rdy", "outp")}
     for name, (positive, negative) in PAIRS.items():
-        nodes[f"xadc.{positive}"] = 0.9 + columns[name] / 2
-        nodes[f"xadc.{negative}"] = 0.9 - columns[name] / 2
+        common = columns.get(name[:-1] + "c", VCM)
+        nodes[f"xadc.{positive}"] = common + columns[name] / 2
+        nodes[f"xadc.{negative}"] = common - columns[name] / 2
     return nodes
 
 
@@ -61,6 +66,7 @@ def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False):
     vin_lsb = np.asarray(vin_lsb, dtype=float)
     waves = {name: Wave(0.0) for name in NAMES if name not in ("time",)}
     waves["trkt"], waves["trk"] = Wave(VDD), Wave(VDD)
+    waves["topc"], waves["v1c"], waves["v2c"] = Wave(VCM), Wave(VCM), Wave(VCM)
     v1 = v2 = 0.0
     start = 10e-9
     for index, settings in enumerate(conversions):
@@ -80,6 +86,10 @@ def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False):
 
         # Six decisions, each with its own strobe and ready
         waves["topd"].step(start + 5e-9, residue)
+        top_cm = VCM + settings.get("top_cm", 0.0)
+        waves["topc"].step(start + 5e-9, top_cm)
+        waves["v1c"].step(start + 5e-9, top_cm + settings.get("v1_cm", 0.0))
+        waves["v2c"].step(start + 5e-9, top_cm + settings.get("v2_cm", 0.0))
         total = residue + 3 * v1 + 12 * v2
         for decision in range(6):
             strobe = start + 10e-9 + decision * 15e-9
@@ -110,6 +120,9 @@ def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False):
             waves[f"d{bit}"].step(ready - 1e-9, VDD * ((code >> bit) & 1))
         waves["flag"].step(ready - 1e-9, VDD * bool(settings.get("flag")))
         waves["drdy"].step(ready, VDD)
+        waves["topc"].step(ready, VCM)
+        waves["v1c"].step(ready, VCM + settings.get("v1_cm_idle", 0.0))
+        waves["v2c"].step(ready, VCM + settings.get("v2_cm_idle", 0.0))
         waves["trkt"].step(ready, VDD)
         waves["trk"].step(ready, VDD)
         waves["topd"].ramp(ready + EDGE, waves["topd"].points[-1][1])
@@ -125,7 +138,7 @@ def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False):
     for name, wave in waves.items():
         columns[name] = wave.sample(grid)
     columns["vdd"][:] = VDD
-    columns["vrefp"][:], columns["vrefn"][:], columns["vcm"][:] = 1.2, 0.6, 0.9
+    columns["vrefp"][:], columns["vrefn"][:], columns["vcm"][:] = 1.2, 0.6, VCM
     columns["i_vdd"][:], columns["i_vrefp"][:], columns["i_vrefn"][:], columns["i_vcm"][:] = I_VDD, I_VREFP, I_VREFN, 0.0
     nodes = nodes_of(columns)
     names = list(nodes)
