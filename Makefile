@@ -43,13 +43,22 @@ unit:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each in its own folder, since the core's
+# cmp_gain runs and the converter's long runs together fill the machine best.
 test: cosim rebuilt unit $(LAYOUT_GDS)
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	    cat build/$$name.signoff.log; \
+	    test "$$(cat build/$$name.signoff.rc)" = 0 || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 # Shortest block benches at the crossings of the ranges, outside CI
 crossings:

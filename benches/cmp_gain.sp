@@ -10,7 +10,9 @@ LEONS comparator path gains
 *
 * The comparator's tails settle over several decisions, so a first run of
 * twelve decisions finds their settled levels, and every bisection step starts
-* from them (.ic on the three tail nodes).
+* from them (.ic on the three tail nodes). Each trip point is searched within
+* 15 mV of the loop's operating point in 11 steps, to 15 uV, which holds g1
+* and g2 to 0.1%.
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -49,9 +51,11 @@ r2n s2n v2n 1meg
 * ------------------------------------------------------------------------------
 * Controls from kit cells
 * ------------------------------------------------------------------------------
-* S1, S2, RST and FORCE low, CLKC rises every 30 ns from about 2.3 ns
+* S1, S2, RST and FORCE low. CLKC rises every 25 ns from about 2.3 ns and
+* stays high for 20 ns, since the extracted core decides in 14.5 ns at
+* ss_1v62_m20, and low for under 5 ns, as between a conversion's decisions.
 xlo  vdrv 0 0 vdrv vdrv lo sky130_fd_sc_hd__inv_2
-vclk ck 0 pulse({vdd} 0 2n 0.2n 0.2n 15n 30n)
+vclk ck 0 pulse({vdd} 0 2n 0.2n 0.2n 20n 25n)
 rclk ck ckr 1k
 xclk ckr 0 0 vdrv vdrv clkc sky130_fd_sc_hd__inv_2
 
@@ -84,11 +88,26 @@ destroy all
 * ------------------------------------------------------------------------------
 * Settled tails
 * ------------------------------------------------------------------------------
-tran 20p 361n
-meas tran w0 find v(xdut.xcmp.t0) at=361n
-meas tran w1 find v(xdut.xcmp.t1) at=361n
-meas tran w2 find v(xdut.xcmp.t2) at=361n
+tran 20p 301n
+meas tran w0 find v(xdut.xcmp.t0) at=301n
+meas tran w1 find v(xdut.xcmp.t1) at=301n
+meas tran w2 find v(xdut.xcmp.t2) at=301n
 print w0 w1 w2
+
+* Each bisection step ends 4 ns after RDY of the last settled decision, counted
+* from the first CLKC rise, and at 22 ns at most. A step near the trip point
+* resolves a smaller input than these decisions and regenerates longer, so RDY
+* is still checked at the end of every step.
+meas tran tck1 when v(clkc)=$vh rise=1
+meas tran tck when v(clkc)=$vh rise=12
+meas tran trd when v(rdy)=$vh rise=12
+let tend = tck1 + trd - tck + 4n
+if tend > 22n
+  let tend = 22n
+end
+let tread = tend - 0.5n
+set tstop = $&tend
+set tat = $&tread
 alterparam tail0 = $&w0
 alterparam tail1 = $&w1
 alterparam tail2 = $&w2
@@ -106,7 +125,7 @@ destroy all
 * (up to 38 mV with mismatch), where its gm is compressed by 5% at ss_1v62_m20.
 set lo = -0.05
 set hi = 0.05
-repeat 14
+repeat 12
   let middle = ($lo + $hi)/2
   set mid = $&middle
   let value = $vc + $mid/2
@@ -119,9 +138,9 @@ repeat 14
   alter v2p dc = $&value
   let value = $vc + $v2o - $mid/2
   alter v2n dc = $&value
-  tran 20p 16n
-  meas tran out find v(outp) at=15.5n
-  meas tran done find v(rdy) at=15.5n
+  tran 20p $tstop
+  meas tran out find v(outp) at=$tat
+  meas tran done find v(rdy) at=$tat
   if done < $vh
     let count = $undecided + 1
     set undecided = $&count
@@ -159,20 +178,20 @@ foreach d1 $sa -$sa 0 0
   let value = $vc + $v2o - ($base + $d2)/2
   alter v2n dc = $&value
 
-  let bound = $base - 0.15
+  let bound = $base - 0.015
   set lo = $&bound
-  let bound = $base + 0.15
+  let bound = $base + 0.015
   set hi = $&bound
-  repeat 14
+  repeat 11
     let middle = ($lo + $hi)/2
     set mid = $&middle
     let value = $vc + $mid/2
     alter vtp dc = $&value
     let value = $vc - $mid/2
     alter vtn dc = $&value
-    tran 20p 16n
-    meas tran out find v(outp) at=15.5n
-    meas tran done find v(rdy) at=15.5n
+    tran 20p $tstop
+    meas tran out find v(outp) at=$tat
+    meas tran done find v(rdy) at=$tat
     if done < $vh
       let count = $undecided + 1
       set undecided = $&count

@@ -10,13 +10,14 @@
 * Each array is the CDAC unit (2.5 um x 2.5 um) with m, so that its ratio to the
 * CDAC tracks the MIM edge bias at every corner. One instance keeps the run short,
 * and mult gives the array its own reduced mismatch sigma.
-* 200 and 196 units give b1 = b2 = 0.750 at tt_1v80_27 in the integ bench. C2
-* has fewer units because the second pair's twelve gates on V2 count as part of
-* C2, and the residue pair's one gate adds less to C'.
-XC1P V1P VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=200 m=200
-XC1N V1N VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=200 m=200
-XC2P V2P VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=196 m=196
-XC2N V2N VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=196 m=196
+* 195 and 188 units give b1 = b2 = 0.750 at tt_1v80_27 in the integ bench on
+* the extracted core, whose wiring adds about 270 fF to V1 and 305 fF to V2.
+* C2 has fewer units because the second pair's twelve gates on V2 count as
+* part of C2, and the residue pair's one gate adds less to C'.
+XC1P V1P VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=195 m=195
+XC1N V1N VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=195 m=195
+XC2P V2P VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=188 m=188
+XC2N V2N VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=188 m=188
 
 * ------------------------------------------------------------------------------
 * Switch drivers

@@ -118,17 +118,21 @@ listed in ``signoff/pending``.
      - serious
      - PMOS input pairs, whose channel noise in the kit is a third of the
        NMOS's, each on a refreshed tail that settles just above weak inversion
-       at every corner. 502 to 565 uV at 2.60 pJ.
+       at every corner. On the extracted core 450 to 507 uV at 3.98 pJ
+       (2.73 pJ on the schematic core).
      - Row noise at every corner, with ``cmp_noise.e_pj`` printed beside it.
-       The 2.5 pJ budget is missed by 4% (design failures, section 3.5).
+       The 2.5 pJ budget is missed by 59% on the extracted core (design
+       failures, sections 3.5 and 3.12), listed as comparator-energy.
    * - DR12
      - g1 and g2 passed within 0.7% of their limits at ff_1v98_85, balanced
        by dummy gate loads whose charge extraction would change.
      - serious
      - The dummies are gone. Each pair has its own tail, and the second
        pair's is 0.5% larger against its larger source kick. cmp_gain takes
-       its trip points at the loop's operating point. With three samples g1 is
-       2.98 to 3.04 and g2 11.76 to 12.15 over the corners.
+       its trip points at the loop's operating point, and its top-plate MIM
+       equals the converter's top-plate capacitance. With three samples on
+       the extracted core g1 is 3.04 to 3.10 and g2 11.98 to 12.29 over the
+       corners.
      - Rows gain1 and gain2 with three samples at every corner, core_gain2 on
        the extracted core, and ``make sensitivity`` with the top-plate
        capacitance 15% above and below its value.
@@ -156,6 +160,8 @@ listed in ``signoff/pending``.
        minutes, against a budget of half the first cut's time.
      - serious
      - Solver settings and merged units were tried and recorded. None kept
-       the comparator's decisions while halving the time.
+       the comparator's decisions while halving the time. With the extracted
+       core the deck takes more than 1.16 times the first cut's time, run
+       side by side at tt_1v80_27.
      - The design failures, section 5, and the open item conv-runtime.
 

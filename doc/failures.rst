@@ -174,6 +174,10 @@ scratch copies of the comparator, the last one on the kept netlist.
      - 538, 489, 552
      - 2.73
      - kept
+   * - the same, extracted core
+     - 507, 450, 494
+     - 3.98
+     - the figures that the noise row judges, see 3.11 and 3.12
 
 Two inverters of L = 3.5 um in place of four of 2.5 um saved 0.26 pJ but gave
 630 uV at ss_1v62_m20, because their shorter window integrates the charge at a
@@ -183,9 +187,12 @@ raises the threshold and the tail then settles closer to VDD.
 
 At the crossing of the fast corner with the low supply and 85 C, 0.13 pF gave
 615 uV, because the tail then settles only 0.47 V below VDD. The refresh
-capacitor became 0.15 pF, which gives 597 uV there (``make crossings``).
+capacitor became 0.15 pF, which gives 597 uV there on the schematic core and
+543 uV on the extracted core (``make crossings``, whose runs are recorded in
+the crossing runs).
 
-The energy of 2.73 pJ a decision at tt_1v80_27 misses the 2.5 pJ budget by 9%.
+On the schematic core the energy of 2.73 pJ a decision at tt_1v80_27 misses
+the 2.5 pJ budget by 9%; section 3.12 gives the extracted core's 3.98 pJ.
 The refresh charge is 1.8 pJ of it, and the clock buffers, delay cell, tail
 logic, middle stage and latch take the rest.
 
@@ -253,6 +260,67 @@ gained 4 to 5 fF of wiring each, which stretched the delay at ss_1v62_m20 from
 11.5 to 17.4 ns, beyond the clock's high time, so no decision completed. The
 delay is now one cell with a 42 fF MIM load, discharged by a long NMOS and
 recharged by a wide PMOS.
+
+3.11 Latch timing 40% longer on the extracted core
+--------------------------------------------------
+
+On the extracted core the bisection of cmp_gain found no trip point at
+ss_1v62_m20: RDY rose 14.5 ns after CLKC, past the 15.5 ns at which the bench
+read it (cmp_gain at ss_1v62_m20, three samples, g1 = g2 = 0). The same deck on
+the schematic core decides in 10.1 ns. Probes of a decision with the inputs at
+VCM give the delay from CLKC to the middle stage's enable:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ENB, schematic
+     - ENB, extracted
+     - RDY, schematic
+     - RDY, extracted
+   * - tt_1v80_27
+     - 6.24 ns
+     - 8.61 ns
+     - 6.78 ns
+     - 9.81 ns
+   * - ss_1v62_m20
+     - 9.48 ns
+     - 12.86 ns
+     - 10.11 ns
+     - 14.50 ns
+   * - ff_1v98_85
+     - 4.78 ns
+     - 6.58 ns
+     - 5.33 ns
+     - 7.76 ns
+
+DN1 gains 8.9 fF of wiring beside its 42 fF MIM, and DL4 gains 7.3 fF, which
+its long-channel restoring inverter charges slowly on DN1's ramp. CLKB and CLKD
+carry 31 to 33 fF each. A smaller MIM does not restore the schematic's timing:
+4.0 um and 3.8 um sides in place of 4.6 um moved RDY at ss_1v62_m20 by 1.6 and
+2.1 ns, since the inverter's share stays. The longer integration is kept,
+because it lowers the noise and still leaves the decision within the clock
+generator's timeout at every corner (12.3 ns at ff_1v98_85, 29.4 ns at
+ss_1v62_m20, clkgen_force). cmp_gain now holds CLKC high for 20 ns and low for
+under 5 ns, as between a conversion's decisions.
+
+3.12 Energy a decision up by half on the extracted core
+-------------------------------------------------------
+
+cmp_noise at tt_1v80_27 gives 3.98 pJ a decision on the extracted core against
+2.73 pJ on the schematic core (``signoff sim`` cmp_noise, with and without
+``--schematic``), so the 2.5 pJ budget is missed by 59%. The noise fell from
+489 to 450 uV in the same runs, because the longer latch timing of section 3.11
+lets the pairs integrate for 9.2 ns in place of 6.6 ns. The tails settle only
+8 mV lower (S0 at 1.252 V against 1.261 V), so the refresh charge a decision,
+Cd times VDD minus the tail, grows by under 2%. The extraction puts about
+240 fF of wiring on the comparator's logic nodes that swing rail to rail in
+every decision (TENB 52 fF, RFB 36 fF, CLKB 33 fF, CLKD 31 fF, A or B 19 fF,
+VM 18 fF), about 0.8 pJ at 1.8 V. The rest of the difference was not broken
+down. The noise row leaves room for a smaller refresh capacitor (506 uV at
+ss_1v62_m20 is the highest figure on the extracted core), but the crossing at
+ff_1v62_85 read 597 uV on the schematic, so Cd was not cut. The energy stays
+on the pending list.
 
 4. Clock generator and logic
 ============================
@@ -445,3 +513,16 @@ and V2 pairs and the dummy gates). Merged into 12 instances with mult and m on
 a copy of the block, they gave 0.87 with the same codes and states within
 0.3 uV on two conversions. That change belongs to the comparator's redesign.
 The run time stays open.
+
+The redesigned comparator draws its pairs as three instances with mult and m,
+and on the schematic core the conv deck took 0.84 of the first cut's time at
+tt_1v80_27, run side by side (3,466 s against 4,115 s), but with early
+decisions from the delay line of section 3.10. With the extracted core in
+place the deck is slower than the first cut's. Run side by side at tt_1v80_27
+(``signoff sim`` conv, the first cut's deck from its own clone), with 18 to 30
+other runs sharing the eight cores, the first cut's 100 conversions took
+6,218 s, and the extracted core's had not finished when the bench's 120-minute
+time-out stopped it at 7,218 s, as had the runs at ss_1v62_m20 and ff_1v98_85
+started with it. The ratio is therefore above 1.16. The extracted core adds
+about 1,000 wiring capacitors to the 290 devices of the comparator and
+integrator. The run time stays open.

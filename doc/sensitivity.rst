@@ -1,0 +1,68 @@
+=================
+Sensitivity runs
+=================
+
+The path gains g1 and g2 rest on the kick from the pairs' sources dividing over
+the top plates, C1 and C2, and on the pairs' shares of their tails. Two runs
+outside CI move what the gain rows hold fixed:
+
+- ctop: the top-plate MIM of the cmp_gain deck 15% below and above the
+  converter's top-plate capacitance (``--at ctop=0.85,1.15``);
+- v2cm: the common mode of V2 10 mV below and above the top plates'
+  (``--at v2cm=-0.01,0.01``), beyond the 8 mV that the project's rows v1_cm
+  and v2_cm allow in the converter.
+
+Both are ``make sensitivity``, which runs ``signoff sim signoff/leons.toml
+cmp_gain`` with three mismatch samples at each of the specification's corners,
+on the extracted core.
+
+Results
+=======
+
+Each cell gives the range over the three samples and both values of the
+parameter. The rows are 2.85 to 3.15 for g1 and 11.4 to 12.6 for g2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ctop: g1
+     - ctop: g2
+     - v2cm: g1
+     - v2cm: g2
+   * - tt_1v80_27
+     - 3.037 to 3.070
+     - 12.048 to 12.170
+     - 3.040 to 3.067
+     - 11.926 to 12.292
+   * - ss_1v62_m20
+     - 3.033 to 3.110
+     - 12.121 to 12.305
+     - not measured
+     - not measured
+   * - ff_1v98_85
+     - not run
+     - not run
+     - not run
+     - not run
+
+At the nominal top plate the same samples give g1 of 3.04 to 3.07 and g2 of
+12.06 to 12.16 at tt_1v80_27, and g1 of 3.04 to 3.10 and g2 of 12.13 to 12.29
+at ss_1v62_m20 (core_gain2 and gain rows, ``signoff run signoff/core.toml``).
+A 15% change of the top-plate capacitance moves g2 by under 0.2%, and 10 mV
+of common mode on V2 moves it by about 1% either way at tt_1v80_27.
+
+What was not measured
+=====================
+
+The runs shared the machine with the three conv runs and other cmp_gain runs,
+18 to 30 runs on eight cores. The v2cm runs at ss_1v62_m20 stopped at the
+bench's time-out, then 30 minutes, and gave no figure. The bench now has 60
+minutes. The runs at ff_1v98_85 were stopped before the converter's sign-off
+run, so that it had the machine to itself.
+
+The runs at tt_1v80_27 and the ctop runs at ss_1v62_m20 used the cmp_gain deck
+with 14-step bisections in a 300 mV window. The committed deck searches each
+trip point in 11 steps within 15 mV of the loop's operating point, which gave
+the same g1 and g2 within 0.1% at tt_1v80_27 and ff_1v98_85 on the same
+samples.

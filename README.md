@@ -30,86 +30,123 @@ digitizes multiplexed biopotential and PPG channels on a wearable sensor hub.
 ## Results
 
 The table below holds every row of the specification and the rows of the
-project's own, as run by `signoff sim signoff/leons.toml` with all benches at
-their corners on one thread a run (the same runs that `make test` makes). Every
-transistor figure comes from the schematics, since no block is drawn yet. The
-worst corner is named with each figure. The model, logic and flow rows are
-pending, as listed in `signoff/pending`.
+project's own, each with the run that made its figure: `signoff sim` of the
+bench named, at the specification's three corners on one thread a run, with
+the core (comparator, C1, C2 and their switches) extracted from its layout and
+the other blocks as schematics, the view that `make test` judges. The worst
+corner is named with each figure. The model, logic and flow rows are pending,
+as listed in `signoff/pending`.
 
 | Row | Limit | Figure (worst corner) | Status | View | Run |
 |---|---|---|---|---|---|
 | sndr | at least 64 dB | none | pending | model | model not built |
 | sfdr | at least 68 dB | none | pending | model | model not built |
-| gain1 | 2.85 to 3.15 | 2.869 (ff_1v98_85, sample 1 of 3) | met | schematic | cmp_gain |
-| gain2 | 11.4 to 12.6 | 11.475 (ff_1v98_85, sample 3 of 3) | met | schematic | cmp_gain |
-| b1 | 0.72 to 0.78 | 0.748 (ff_1v98_85) | met | schematic | integ |
-| b2 | 0.72 to 0.78 | 0.752 (ss_1v62_m20) | met | schematic | integ |
-| noise | at most 600 uV | 749 uV (ff_1v98_85), a .noise estimate | pending | schematic | cmp_noise |
-| conv_time | at most 400 ns | 215.7 ns (ss_1v62_m20) | met | schematic | conv |
-| power | at most 80 uW | 74.3 uW (tt_1v80_27), logic not counted | open | schematic | conv |
-| function_tt | at most 0.5 LSB | 0.054 LSB (tt_1v80_27) | met | schematic | conv |
-| function | at most 0.5 LSB | 0.061 LSB (ff_1v98_85) | met | schematic | conv |
+| gain1 | 2.85 to 3.15 | 3.104 (ss_1v62_m20, sample 2 of 3) | met | extracted | cmp_gain |
+| gain2 | 11.4 to 12.6 | 12.292 (ss_1v62_m20, sample 3 of 3) | met | extracted | cmp_gain |
+| core_gain2 | 11.4 to 12.6 | 12.292 (ss_1v62_m20, sample 3 of 3) | met | extracted | cmp_gain, signoff/core.toml |
+| b1 | 0.72 to 0.78 | 0.7487 (ff_1v98_85) | met | extracted | integ |
+| b2 | 0.72 to 0.78 | 0.7512 (ff_1v98_85) | met | extracted | integ |
+| noise | at most 600 uV | 506.6 uV (ss_1v62_m20), a .noise estimate | met | extracted | cmp_noise |
+| conv_time | at most 400 ns | not yet run on the extracted core | open | extracted | conv |
+| power | at most 80 uW | not yet run on the extracted core | open | extracted | conv |
+| function_tt | at most 0.5 LSB | not yet run on the extracted core | open | extracted | conv |
+| function | at most 0.5 LSB | not yet run on the extracted core | open | extracted | conv |
 | agree | at most 0.25 LSB | none | pending | model | model not built |
 | logic_bench, logic_reset | 0 | none | pending | | not built |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | pending | | not built |
-| share_b1 (own) | 0.72 to 0.78 | 0.760 (ss_1v62_m20) | met | schematic | conv |
-| share_b2 (own) | 0.72 to 0.78 | 0.765 (ff_1v98_85) | met | schematic | conv |
-| decisions (own) | 0 misses | 0 | met | schematic | conv |
-| trk_gap (own) | at least 1 ns | 1.73 ns (ff_1v98_85) | met | schematic | conv |
-| startup (own) | at most 20 conversions | 0 | met | schematic | startup |
-| meta_complete (own) | at least 3 | 3 | met | schematic | metastability |
-| meta_flag (own) | at least 1 | 0 | pending | schematic | metastability |
-| duty10_flags, duty90_flags (own) | 0 | 0 | met | schematic | duty10, duty90 |
-| duty10_codes, duty90_codes (own) | at most 3.5 LSB | 1.14 LSB (ff_1v98_85) | met | schematic | duty10, duty90 |
+| share_b1 (own) | 0.72 to 0.78 | not yet run on the extracted core | open | extracted | conv |
+| share_b2 (own) | 0.72 to 0.78 | not yet run on the extracted core | open | extracted | conv |
+| decisions (own) | 0 misses | not yet run on the extracted core | open | extracted | conv |
+| v1_cm, v2_cm (own) | -8 to 8 mV | not yet run on the extracted core | open | extracted | conv |
+| trk_gap (own) | at least 1 ns | not yet run on the extracted core | open | extracted | conv |
+| force_timeout (own) | 10 to 30 ns | 12.3 to 29.4 ns (ff_1v98_85, ss_1v62_m20) | met | schematic | clkgen_force |
+| force_release (own) | at most 1 ns | 0.22 ns (ss_1v62_m20) | met | schematic | clkgen_force |
+| startup (own) | at most 20 conversions | not yet run on the extracted core | open | extracted | startup |
+| meta_complete (own) | at least 3 | not yet run on the extracted core | open | extracted | metastability |
+| meta_flag (own) | at least 1 | 0 | pending | extracted | metastability |
+| duty10_flags, duty90_flags (own) | 0 | not yet run on the extracted core | open | extracted | duty10, duty90 |
+| duty10_codes, duty90_codes (own) | at most 3.5 LSB | not yet run on the extracted core | open | extracted | duty10, duty90 |
+
+The comparator spends 3.98 pJ a decision at tt_1v80_27 on the extracted core
+(``cmp_noise.e_pj``; 2.49 pJ at ss_1v62_m20 and 5.78 pJ at ff_1v98_85), against
+the architecture's budget of 2.5 pJ, and 2.73 pJ on the schematic core. The
+wiring of its logic nodes adds about 0.8 pJ (design failures, section 3.12),
+and the miss is listed as comparator-energy. A decision takes 9.8 ns from CLKC
+at tt_1v80_27, 14.6 ns at ss_1v62_m20 and 7.7 ns at ff_1v98_85
+(``cmp_noise.tdec_ns``).
 
 The power row passes on its figure, but the logic's own power is still to be
 added from the flow report, so it is kept open in the pending list.
 
-The integrators work in the whole converter. Over the 100 conversions at
-tt_1v80_27 the differential state of C1 after each S1 step spans 6.1 mV and
-that of C2 after each S2 step spans 1.0 mV (conv.v1pp_mv and conv.v2pp_mv),
-and the plot below shows the codes against the input with both states.
+The comparator's tails are refreshed, not biased: each settles at its own level
+within about eight decisions. Start-up from 0 V on both integrators and on all
+three tails is the startup row.
 
-![conv at tt_1v80_27](doc/conv_tt.png)
+### The core's layout
 
-The plot is written by `python3 tools/plot_conv.py RAW doc/conv_tt.png` from the
-raw file of the conv run at tt_1v80_27.
+![leons_core](doc/leons_core.png)
+
+The picture is written by `klayout -zz -r layout/leons_core_png.py -rd
+gds=build/layout/leons_core.gds -rd png=doc/leons_core.png`.
+
+`make layout` draws the core with `layout/leons_core.tcl` (Magic) into
+`build/layout/` and runs signoff's drawn checks on it: no DRC error in KLayout
+or Magic, an LVS match in netgen and the extraction that every bench then
+simulates. The core measures 124.5 um x 268.0 um (33,361 um2,
+`leons_core.area_um2`). The input pairs are interdigitated about a common
+centre, with the residue pair in the middle and dummies at both ends. C1 and C2
+are unit arrays with P and N interleaved inside a ring of dummy units, and
+TOPP and TOPN, V1P and V1N, and V2P and V2N are routed as mirror images.
+Extraction adds about 270 fF to V1 and 305 fF to V2, and C1 and C2 have 195
+and 188 units so that b1 and b2 sit at 0.750 at tt_1v80_27 on the extracted
+core.
+
+Two planted faults are [[fault]] entries of `signoff/core.toml`, each a patch
+in `tests/faults/`: a refresh unit of the second pair left out in schematic and
+layout alike, and the residue pair's refresh node strapped in metal3 over the
+RFB line, which LVS passes. Both must fail core_gain2; a run of the second on
+the extracted core at tt_1v80_27 gave g2 of 10.97 to 11.07.
+
+### Further runs outside CI
+
+| Target | Record |
+|---|---|
+| `make crossings` | block benches at four crossings of process, supply, temperature and passives: the crossing runs (`doc/crossings.rst`) |
+| `make sensitivity` | g1 and g2 with the top-plate capacitance 15% above and below its value and V2's common mode 10 mV off: the sensitivity runs (`doc/sensitivity.rst`) |
 
 ### Run times
 
-Each bench runs on one ngspice thread. The times below are wall times of the
-runs above, eight at a time on eight cores.
+Each bench runs on one ngspice thread. Since the machine is shared, the conv
+deck's run time is given against the first cut's deck, run side by side on the
+same machine at the same corner. At tt_1v80_27, with 18 to 30 other runs on the
+eight cores, the first cut's 100 conversions took 6,218 s, and the deck with
+the extracted core had not finished at its 120-minute time-out (7,218 s), a
+ratio above 1.16 against the budget of 0.5. The run time stays on the pending
+list (conv-runtime), and the trials are in the design failures, section 5.
 
-| Bench | Corner | Wall time |
-|---|---|---|
-| cmp_gain | tt_1v80_27, one sample | 111 s |
-| cmp_noise | tt_1v80_27 | 31 s |
-| integ | tt_1v80_27 | 33 s |
-| conv, 100 conversions | tt_1v80_27 | 62 min |
-| conv, 100 conversions | ss_1v62_m20 | 63 min |
-| conv, 100 conversions | ff_1v98_85 | 60 min |
-| conv, 10 conversions, before the solver settings | tt_1v80_27 | 17 min |
-| startup, 22 conversions | tt_1v80_27 | 14 min |
-| metastability, 3 conversions | tt_1v80_27 | 115 s |
-| duty10, duty90, 12 conversions | tt_1v80_27 | 508 s, 455 s |
-
-100 conversions take far more than the 10-minute budget. The solver settings
-that were tried are recorded in the design failures, and the run time stays on
-the pending list. One run of `.ci/run` from a clean clone took 61 minutes and
-ended in `SIGNOFF OPEN`.
+| Bench | Corner | Wall time | Load |
+|---|---|---|---|
+| cmp_gain, extracted core, three samples side by side | tt_1v80_27 | 29 min | 21 runs on 8 cores |
+| cmp_noise, extracted core | tt_1v80_27 | 17 min | 13 to 17 runs on 8 cores |
+| integ, extracted core | tt_1v80_27 | 1 min | 6 runs on 8 cores |
+| make crossings, 16 runs | four crossings | 22 min | with 4 conv runs |
 
 ## Use
 
 Two commands cover normal work. Both need the tools of this machine: ngspice
-with d_cosim, Verilator, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the
-sign-off command that judges every row. Only a run whose last line is
+with d_cosim, Verilator, Magic, the SKY130 PDK under `PDK_ROOT`, and `signoff`,
+the sign-off command that judges every row (with KLayout and netgen for the
+drawn checks). Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the
 list in `signoff/pending`.
 
 | Command | Result |
 |---|---|
 | `make sim` | the whole converter (bench conv) at tt_1v80_27, or `make sim BENCH=NAME CORNER=NAME` |
-| `make test` | the logic library built from source, the unit tests, then `signoff run` on each configuration in `signoff/` and the pending list |
+| `make test` | the logic library and the core's layout built from source, the unit tests, then `signoff run` on each configuration in `signoff/` side by side, and the pending list |
+| `make layout` | the core's layout in `build/layout/`, then signoff's drawn checks on it (DRC, LVS, extraction) |
+| `make crossings` | the crossing runs, outside CI |
+| `make sensitivity` | the path gains with the top plate and V2's common mode moved, outside CI |
 | `make tables` | gm/ID, ID/W, gm/gds, Cgg/W, switch resistance and inverter delay tables in `tables/` |
 | `make cosim` | the Verilator library of the logic for d_cosim, in `build/cosim/` |
 | `python -m leons.spectrum codes.csv --osr 32` | SNDR, SFDR, ENOB and the signal bin of a code record |
@@ -126,6 +163,8 @@ matplotlib for the plot tool.
 | `benches/` | ngspice decks of every row |
 | `leons/` | the spectrum tool, the sinc² decimator and the converter post script |
 | `tables/` | device tables, generated by `tools/make_tables.py` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, with the inputs they write in `tests/cases/` |
-| `doc/` | the design review table and the design failures |
+| `signoff/` | the sign-off configurations (`leons.toml` for the converter, `core.toml` for the drawn core), the locked limits and the pending list |
+| `layout/` | the core's layout script (Magic) and the script of its picture |
+| `crossings/` | the configuration of the crossing runs |
+| `tests/` | unit tests, with the inputs they write in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the design failures, the crossing runs and the sensitivity runs |
