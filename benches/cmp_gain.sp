@@ -94,14 +94,15 @@ meas tran w1 find v(xdut.xcmp.t1) at=301n
 meas tran w2 find v(xdut.xcmp.t2) at=301n
 print w0 w1 w2
 
-* Each bisection step ends 4 ns after RDY of the last settled decision, counted
+* Each bisection step ends 6 ns after RDY of the last settled decision, counted
 * from the first CLKC rise, and at 22 ns at most. A step near the trip point
-* resolves a smaller input than these decisions and regenerates longer, so RDY
-* is still checked at the end of every step.
+* resolves a smaller input than these decisions and regenerates longer: with
+* 4 ns, one step in 57 at ss_1v62_m20 had RDY still rising at the read. RDY is
+* checked at the end of every step.
 meas tran tck1 when v(clkc)=$vh rise=1
 meas tran tck when v(clkc)=$vh rise=12
 meas tran trd when v(rdy)=$vh rise=12
-let tend = tck1 + trd - tck + 4n
+let tend = tck1 + trd - tck + 6n
 if tend > 22n
   let tend = 22n
 end
