@@ -304,6 +304,15 @@ generator's timeout at every corner (12.3 ns at ff_1v98_85, 29.4 ns at
 ss_1v62_m20, clkgen_force). cmp_gain now holds CLKC high for 20 ns and low for
 under 5 ns, as between a conversion's decisions.
 
+On the extracted core one cmp_gain run takes 10 to 30 minutes, depending on
+the load. To shorten it, each bisection step now ends a fixed time after the
+decision time of the settled decisions, and the trip points are searched
+within 15 mV of the operating point in 11 steps (0.1% on g1 and g2 against the
+earlier search on the same samples). With 4 ns after the decision time, one
+step in 57 at ss_1v62_m20 still had RDY rising when it was read, and the run
+stopped on its undecided-decision error. The step now ends 6 ns after it, and
+at 22 ns at most, which is the earlier fixed read at ss_1v62_m20.
+
 3.12 Energy a decision up by half on the extracted core
 -------------------------------------------------------
 

@@ -41,15 +41,16 @@ parameter. The rows are 2.85 to 3.15 for g1 and 11.4 to 12.6 for g2.
      - not measured
      - not measured
    * - ff_1v98_85
-     - not run
-     - not run
+     - 3.030 to 3.059
+     - 11.963 to 12.031
      - not run
      - not run
 
 At the nominal top plate the same samples give g1 of 3.04 to 3.07 and g2 of
 12.06 to 12.16 at tt_1v80_27, and g1 of 3.04 to 3.10 and g2 of 12.13 to 12.29
 at ss_1v62_m20 (core_gain2 and gain rows, ``signoff run signoff/core.toml``).
-A 15% change of the top-plate capacitance moves g2 by under 0.2%, and 10 mV
+A 15% change of the top-plate capacitance moves g2 by under 0.3% at every
+corner, and 10 mV
 of common mode on V2 moves it by about 1% either way at tt_1v80_27.
 
 What was not measured
@@ -59,7 +60,9 @@ The runs shared the machine with the three conv runs and other cmp_gain runs,
 18 to 30 runs on eight cores. The v2cm runs at ss_1v62_m20 stopped at the
 bench's time-out, then 30 minutes, and gave no figure. The bench now has 60
 minutes. The runs at ff_1v98_85 were stopped before the converter's sign-off
-run, so that it had the machine to itself.
+run, so that it had the machine to itself; the ctop runs at ff_1v98_85 were run
+again, with the committed deck, beside the last conv runs of that sign-off
+run, and the v2cm runs at ff_1v98_85 were not run.
 
 The runs at tt_1v80_27 and the ctop runs at ss_1v62_m20 used the cmp_gain deck
 with 14-step bisections in a 300 mV window. The committed deck searches each
