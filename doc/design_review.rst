@@ -160,8 +160,10 @@ listed in ``signoff/pending``.
        minutes, against a budget of half the first cut's time.
      - serious
      - Solver settings and merged units were tried and recorded. None kept
-       the comparator's decisions while halving the time. With the extracted
-       core the deck takes more than 1.16 times the first cut's time, run
-       side by side at tt_1v80_27.
+       the comparator's decisions while halving the time. The benches
+       simulate the extracted core with its parallel units merged, which
+       took 0.69 of the unit-by-unit time in conv and 0.30 in cmp_gain. The
+       conv deck then takes 0.96 of the first cut's time, run side by side
+       over 20 conversions at tt_1v80_27.
      - The design failures, section 5, and the open item conv-runtime.
 

@@ -535,3 +535,52 @@ time-out stopped it at 7,218 s, as had the runs at ss_1v62_m20 and ff_1v98_85
 started with it. The ratio is therefore above 1.16. The extracted core adds
 about 1,000 wiring capacitors to the 290 devices of the comparator and
 integrator. The run time stays open.
+
+Magic's extraction writes every drawn unit as a device of its own: 289 MOS
+units and 933 MIM units in the core, where the schematic has 98 MOS instances
+with mult. The converter then evaluates about 680 MOS devices a Newton
+iteration, 190 more than with the schematic core, and the whole project did
+not finish within CI's two hours (the run on record stopped during the conv
+runs, after 7,200 s).
+
+The simulated netlist is now signoff's extraction with its parallel units
+merged (``tools/merge_parallel.py``, run by ``make`` after the layout). Units
+merge only where model, width, length, gate, bulk and the pair of source and
+drain nets are all equal, and the merged instance carries mult=N and m=N, so
+the kit's mismatch scales as 1/sqrt(N) as it does in the schematic. Its
+diffusion areas and perimeters are the means of its units, so the junction
+load is kept. Every wiring capacitor stays. The 1,222 units become 107
+instances (99 MOS), and signoff matches the netlist to the schematic and reads
+the same 2,427 fF of wiring from it as from its own extraction. Both trials
+below ran side by side on the same machine at tt_1v80_27, with four ngspice
+runs on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Units as extracted
+     - Units merged
+     - Ratio
+     - Codes and states
+   * - conv, first 20 conversions (MOS units merged, MIM units as drawn)
+     - 1,185 s
+     - 814 s
+     - 0.69
+     - same 20 codes, differential V1 within 2.0 uV and V2 within 1.4 uV at
+       every DRDY rise
+   * - cmp_gain, sample 1 of 3
+     - 521 s
+     - 158 s
+     - 0.30
+     - g1 3.064 and g2 12.139 with merged units (each mismatch sample draws
+       other values once units are merged)
+
+The deck as committed (MOS and MIM units merged) was then run side by side with
+the first cut's deck, from its own clone, over the same 20 conversions at
+tt_1v80_27. It took 817 s against 848 s, a ratio of 0.96, with 44,272 time
+points tried against 43,260, and the same 20 codes as the unit-by-unit core
+with V1 and V2 within 3.8 uV. Device evaluation takes 77% of the time, with
+4.3 Newton iterations a point tried and 27% of the points rejected (ngspice's
+``rusage all``). The budget is half the first cut's time, so the run time stays
+open.
