@@ -331,6 +331,47 @@ ss_1v62_m20 is the highest figure on the extracted core), but the crossing at
 ff_1v62_85 read 597 uV on the schematic, so Cd was not cut. The energy stays
 on the pending list.
 
+3.13 Wrong decisions after the reset and an offset at ff_1v98_85
+----------------------------------------------------------------
+
+The first run of every converter bench on the extracted core (``.ci/run``,
+whose figures the README gives) missed three rows of the project's own:
+decisions (99 misses at ff_1v98_85, 11 at ss_1v62_m20, 8 at tt_1v80_27) and
+duty10_codes and duty90_codes (44.1 LSB at ff_1v98_85, 36.2 LSB at
+tt_1v80_27). Two faults lie behind them.
+
+After the reset the comparator's tails have not yet charged. The first two
+decisions of the first conversion take 18 ns in place of 9.8 ns at tt_1v80_27,
+and go against the sign of top + 3 V1 + 12 V2 even at -288 mV. The wrong code
+puts up to 136 mV on V1, and the loop then swings between codes 0 and 63 until
+the integrators recover: for 4 conversions at tt_1v80_27 and 11 at ff_1v98_85.
+The duty rows take the largest code error over all 12 conversions of their
+runs, so they read these first conversions. The schematic core also decides
+its first conversion wrong at ff_1v98_85 (code 11 against about 32), but
+recovers in two conversions (conv, schematic core, first 24 conversions). The
+startup row, from V1, V2 and the tails at 0 V, reads 6 conversions at
+ff_1v98_85 on the extracted core, within its 20.
+
+At ff_1v98_85 the extracted core also trips at top + 3 V1 + 12 V2 of about
+-17 mV, where the schematic core trips within 1 mV of zero (the same 24
+conversions). The loop carries this offset on its integrators, so the codes
+stay right, but about one decision a conversion falls inside it and counts as
+a miss. At tt_1v80_27 no decision after the first six conversions missed, and at
+ss_1v62_m20 the 11 misses lie within 4 to 8 mV of the threshold, of both signs.
+The extraction gives DN 4.5 fF more wiring than DP, 1.8 fF of it to T0, and
+V2P 1.6 fF more than V2N to S2. Mirroring every wiring capacitor of DP and DN
+in a copy of the netlist left the threshold at -17 mV, and mirroring those of
+TOP, V1 and V2 as well left it at -17 to -19 mV (conv at ff_1v98_85, first 24
+conversions each). The devices of both halves agree in size, count and
+diffusion. The offsets that cmp_gain prints for the core alone (16 x0, three
+mismatch samples) average 17.4 mV at ff_1v98_85 against 1.4 mV at tt_1v80_27
+and 7.4 mV at ss_1v62_m20, which points to a static offset of the extracted
+comparator at the fast corner. The cause is therefore not found yet, and the three rows stay on
+the pending list. The next steps are a decision of the extracted core alone at
+ff_1v98_85 with its inputs at zero, which separates a static offset from the
+loop's timing, and tails precharged during the reset, which would end the
+wrong first conversions.
+
 4. Clock generator and logic
 ============================
 
@@ -580,7 +621,7 @@ The deck as committed (MOS and MIM units merged) was then run side by side with
 the first cut's deck, from its own clone, over the same 20 conversions at
 tt_1v80_27. It took 817 s against 848 s, a ratio of 0.96, with 44,272 time
 points tried against 43,260, and the same 20 codes as the unit-by-unit core
-with V1 and V2 within 3.8 uV. Device evaluation takes 77% of the time, with
-4.3 Newton iterations a point tried and 27% of the points rejected (ngspice's
-``rusage all``). The budget is half the first cut's time, so the run time stays
-open.
+with V1 and V2 within 3.8 uV. Device evaluation takes 77% of the time, and
+each point tried needs 4.3 Newton iterations, with 27% of the points rejected
+(ngspice's ``rusage all``). The budget is half the first cut's time, so the run
+time stays open.

@@ -30,42 +30,42 @@ digitizes multiplexed biopotential and PPG channels on a wearable sensor hub.
 ## Results
 
 The table below holds every row of the specification and the rows of the
-project's own, each with the run that made its figure: `signoff sim` of the
-bench named, at the specification's three corners on one thread a run, with
-the core (comparator, C1, C2 and their switches) extracted from its layout and
-the other blocks as schematics, the view that `make test` judges. The worst
-corner is named with each figure. The model, logic and flow rows are pending,
-as listed in `signoff/pending`.
+project's own. Each figure comes from the run of `.ci/run` described under
+"Run times", which ran every bench named at the specification's three corners
+on one thread a run, with the core (comparator, C1, C2 and their switches)
+extracted from its layout and the other blocks as schematics. The worst corner
+is named with each figure. The model, logic and flow rows are pending, and so
+are the rows that the extracted core misses, as listed in `signoff/pending`.
 
 | Row | Limit | Figure (worst corner) | Status | View | Run |
 |---|---|---|---|---|---|
 | sndr | at least 64 dB | none | pending | model | model not built |
 | sfdr | at least 68 dB | none | pending | model | model not built |
-| gain1 | 2.85 to 3.15 | 3.104 (ss_1v62_m20, sample 2 of 3) | met | extracted | cmp_gain |
-| gain2 | 11.4 to 12.6 | 12.292 (ss_1v62_m20, sample 3 of 3) | met | extracted | cmp_gain |
-| core_gain2 | 11.4 to 12.6 | 12.285 (ss_1v62_m20, sample 3 of 3) | met | extracted | cmp_gain, signoff/core.toml |
-| b1 | 0.72 to 0.78 | 0.7487 (ff_1v98_85) | met | extracted | integ |
-| b2 | 0.72 to 0.78 | 0.7512 (ff_1v98_85) | met | extracted | integ |
+| gain1 | 2.85 to 3.15 | 3.101 (ss_1v62_m20, sample 2 of 3), 3.025 at least | met | extracted | cmp_gain |
+| gain2 | 11.4 to 12.6 | 12.295 (ss_1v62_m20, sample 3 of 3), 11.973 at least | met | extracted | cmp_gain |
+| core_gain2 | 11.4 to 12.6 | 12.295 (ss_1v62_m20, sample 3 of 3), 11.973 at least | met | extracted | cmp_gain, signoff/core.toml |
+| b1 | 0.72 to 0.78 | 0.7487 (ff_1v98_85), 0.7502 at most | met | extracted | integ |
+| b2 | 0.72 to 0.78 | 0.7512 (ff_1v98_85), 0.7496 at least | met | extracted | integ |
 | noise | at most 600 uV | 506.6 uV (ss_1v62_m20), a .noise estimate | met | extracted | cmp_noise |
-| conv_time | at most 400 ns | not yet run on the extracted core | open | extracted | conv |
-| power | at most 80 uW | not yet run on the extracted core | open | extracted | conv |
-| function_tt | at most 0.5 LSB | not yet run on the extracted core | open | extracted | conv |
-| function | at most 0.5 LSB | not yet run on the extracted core | open | extracted | conv |
+| conv_time | at most 400 ns | 282.8 ns (ss_1v62_m20) | met | extracted | conv |
+| power | at most 80 uW | 66.1 uW (tt_1v80_27), without the logic | met, logic open | extracted | conv |
+| function_tt | at most 0.5 LSB | 0.058 LSB (tt_1v80_27) | met | extracted | conv |
+| function | at most 0.5 LSB | 0.130 LSB (ff_1v98_85) | met | extracted | conv |
 | agree | at most 0.25 LSB | none | pending | model | model not built |
 | logic_bench, logic_reset | 0 | none | pending | | not built |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | pending | | not built |
-| share_b1 (own) | 0.72 to 0.78 | not yet run on the extracted core | open | extracted | conv |
-| share_b2 (own) | 0.72 to 0.78 | not yet run on the extracted core | open | extracted | conv |
-| decisions (own) | 0 misses | not yet run on the extracted core | open | extracted | conv |
-| v1_cm, v2_cm (own) | -8 to 8 mV | not yet run on the extracted core | open | extracted | conv |
-| trk_gap (own) | at least 1 ns | not yet run on the extracted core | open | extracted | conv |
+| share_b1 (own) | 0.72 to 0.78 | 0.7653 (ff_1v98_85), 0.7530 at least | met | extracted | conv |
+| share_b2 (own) | 0.72 to 0.78 | 0.7544 (ff_1v98_85), 0.7536 at least | met | extracted | conv |
+| decisions (own) | 0 misses | 99 (ff_1v98_85), 11 at ss_1v62_m20, 8 at tt_1v80_27 | pending | extracted | conv |
+| v1_cm, v2_cm (own) | -8 to 8 mV | 2.74 and 2.59 mV (ff_1v98_85), -1.70 and -1.81 mV (ss_1v62_m20) | met | extracted | conv |
+| trk_gap (own) | at least 1 ns | 1.73 ns (ff_1v98_85) | met | extracted | conv |
 | force_timeout (own) | 10 to 30 ns | 12.3 to 29.4 ns (ff_1v98_85, ss_1v62_m20) | met | schematic | clkgen_force |
 | force_release (own) | at most 1 ns | 0.22 ns (ss_1v62_m20) | met | schematic | clkgen_force |
 | startup (own) | at most 20 conversions | not yet run on the extracted core | open | extracted | startup |
-| meta_complete (own) | at least 3 | not yet run on the extracted core | open | extracted | metastability |
+| meta_complete (own) | at least 3 | 3 (every corner) | met | extracted | metastability |
 | meta_flag (own) | at least 1 | 0 | pending | extracted | metastability |
-| duty10_flags, duty90_flags (own) | 0 | not yet run on the extracted core | open | extracted | duty10, duty90 |
-| duty10_codes, duty90_codes (own) | at most 3.5 LSB | not yet run on the extracted core | open | extracted | duty10, duty90 |
+| duty10_flags, duty90_flags (own) | 0 | 0 (every corner) | met | extracted | duty10, duty90 |
+| duty10_codes, duty90_codes (own) | at most 3.5 LSB | 44.1 LSB (ff_1v98_85), 36.2 LSB at tt_1v80_27, 3.16 LSB at ss_1v62_m20 | pending | extracted | duty10, duty90 |
 
 The comparator spends 3.98 pJ a decision at tt_1v80_27 on the extracted core
 (``cmp_noise.e_pj``; 2.49 pJ at ss_1v62_m20 and 5.78 pJ at ff_1v98_85), against
@@ -81,6 +81,16 @@ added from the flow report, so it is kept open in the pending list.
 The comparator's tails are refreshed, not biased: each settles at its own level
 within about eight decisions. Start-up from 0 V on both integrators and on all
 three tails is the startup row.
+
+Three rows of the project's own are missed on the extracted core and stand in
+the pending list. The first decisions after the reset come before the tails
+have charged and go the wrong way, so the first 4 codes at tt_1v80_27 and the
+first 11 at ff_1v98_85 swing between 0 and 63 before the loop settles, which
+the duty10 and duty90 code rows read. At ff_1v98_85 the extracted comparator
+also trips about 17 mV (top + 3 V1 + 12 V2) from zero, which the loop carries
+on its integrators but the decisions row counts. The codes after start-up
+track the input at every corner (function rows). The analysis is in the design
+failures, section 3.13.
 
 ### The core's layout
 
@@ -122,18 +132,21 @@ run of `.ci/run` below: with the refresh unit left out g2 read 11.08 to 11.42
 
 Each bench runs on one ngspice thread. Since the machine is shared, the conv
 deck's run time is given against the first cut's deck, run side by side on the
-same machine at the same corner. At tt_1v80_27, with 18 to 30 other runs on the
-eight cores, the first cut's 100 conversions took 6,218 s, and the deck with
-the extracted core had not finished at its 120-minute time-out (7,218 s), a
-ratio above 1.16 against the budget of 0.5. The run time stays on the pending
-list (conv-runtime), and the trials are in the design failures, section 5.
+same machine at the same corner. Over the first 20 conversions at tt_1v80_27
+it took 817 s against the first cut's 848 s, a ratio of 0.96 against the
+budget of 0.5, so the run time stays on the pending list (conv-runtime). The
+merge of the extracted core's parallel units gave most of that: the same 20
+conversions took 0.69 of the time with the core as Magic writes it, unit by
+unit, and one cmp_gain run 0.30. The trials are in the design failures,
+section 5.
 
 | Bench | Corner | Wall time | Load |
 |---|---|---|---|
-| cmp_gain, extracted core, three samples side by side | tt_1v80_27 | 29 min | 21 runs on 8 cores |
-| cmp_noise, extracted core | tt_1v80_27 | 17 min | 13 to 17 runs on 8 cores |
-| integ, extracted core | tt_1v80_27 | 1 min | 6 runs on 8 cores |
-| make crossings, 16 runs | four crossings | 22 min | with 4 conv runs |
+| conv, first 20 conversions, units merged | tt_1v80_27 | 817 s | 4 runs on 8 cores |
+| conv, first 20 conversions, first cut's deck | tt_1v80_27 | 848 s | 4 runs on 8 cores |
+| cmp_gain, sample 1, units merged | tt_1v80_27 | 158 s | 4 runs on 8 cores |
+| cmp_gain, sample 1, units as extracted | tt_1v80_27 | 521 s | 4 runs on 8 cores |
+| make crossings, 16 runs, units as extracted | four crossings | 22 min | with 4 conv runs |
 
 ## Use
 
