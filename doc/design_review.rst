@@ -79,7 +79,8 @@ listed in ``signoff/pending``.
      - serious
      - The core is planned at about 120 um x 120 um, and stacked MIM in C1 and
        C2 is allowed.
-     - The core's area once drawn (pending).
+     - The drawn core's area, 33,361 um2 (124.5 um x 268.0 um,
+       ``leons_core.area_um2``), with C1 and C2 as single-layer MIM arrays.
    * - DR7
      - A cut S2 line leaves V2 at VCM. The NTF falls to first order (SNDR
        about 61.6 dB) while every transistor row still passes.
@@ -88,7 +89,9 @@ listed in ``signoff/pending``.
        just before and after S1 and S2, and checks every decision against the
        sign of top + 3 V1 + 12 V2 within the allowed gain error.
      - Project rows share_b1, share_b2 and decisions of conv at every corner.
-       The planted fault with a cut S2 line is pending.
+       The decisions row is missed on the extracted core and pending (design
+       failures, section 3.13). The planted fault with a cut S2 line is
+       pending.
    * - DR8
      - Nothing ordered the fall of TRKT before the fall of TRK, so the input
        gates could inject signal-dependent charge while the top plates were

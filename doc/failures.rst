@@ -349,8 +349,9 @@ The duty rows take the largest code error over all 12 conversions of their
 runs, so they read these first conversions. The schematic core also decides
 its first conversion wrong at ff_1v98_85 (code 11 against about 32), but
 recovers in two conversions (conv, schematic core, first 24 conversions). The
-startup row, from V1, V2 and the tails at 0 V, reads 6 conversions at
-ff_1v98_85 on the extracted core, within its 20.
+startup row, from V1, V2 and the tails at 0 V, reads 12 conversions at
+ss_1v62_m20, 6 at ff_1v98_85 and 4 at tt_1v80_27 on the extracted core, within
+its 20.
 
 At ff_1v98_85 the extracted core also trips at top + 3 V1 + 12 V2 of about
 -17 mV, where the schematic core trips within 1 mV of zero (the same 24

@@ -61,7 +61,7 @@ are the rows that the extracted core misses, as listed in `signoff/pending`.
 | trk_gap (own) | at least 1 ns | 1.73 ns (ff_1v98_85) | met | extracted | conv |
 | force_timeout (own) | 10 to 30 ns | 12.3 to 29.4 ns (ff_1v98_85, ss_1v62_m20) | met | schematic | clkgen_force |
 | force_release (own) | at most 1 ns | 0.22 ns (ss_1v62_m20) | met | schematic | clkgen_force |
-| startup (own) | at most 20 conversions | not yet run on the extracted core | open | extracted | startup |
+| startup (own) | at most 20 conversions | 12 (ss_1v62_m20), 6 at ff_1v98_85, 4 at tt_1v80_27 | met | extracted | startup |
 | meta_complete (own) | at least 3 | 3 (every corner) | met | extracted | metastability |
 | meta_flag (own) | at least 1 | 0 | pending | extracted | metastability |
 | duty10_flags, duty90_flags (own) | 0 | 0 (every corner) | met | extracted | duty10, duty90 |
@@ -118,8 +118,8 @@ Two planted faults are [[fault]] entries of `signoff/core.toml`, each a patch
 in `tests/faults/`: a refresh unit of the second pair left out in schematic and
 layout alike, and the residue pair's refresh node strapped in metal3 over the
 RFB line, which LVS passes. Both must fail core_gain2, and both did in the
-run of `.ci/run` below: with the refresh unit left out g2 read 11.08 to 11.42
-(7 of 9 runs outside the row), and with the strap 10.70 to 11.10 (9 of 9).
+run of `.ci/run` below: with the refresh unit left out g2 read 11.12 to 11.41
+(8 of 9 runs outside the row), and with the strap 10.79 to 11.10 (9 of 9).
 
 ### Further runs outside CI
 
@@ -129,6 +129,14 @@ run of `.ci/run` below: with the refresh unit left out g2 read 11.08 to 11.42
 | `make sensitivity` | g1 and g2 with the top-plate capacitance 15% above and below its value and V2's common mode 10 mV off: the sensitivity runs (`doc/sensitivity.rst`) |
 
 ### Run times
+
+`.ci/run` on a clean clone, with an empty HOME, took 3,885 s on this machine
+with nothing else running. `signoff/core.toml` ended in SIGNOFF PASS and
+`signoff/leons.toml` in SIGNOFF OPEN, and both gave the figures above. The
+three conv runs, one a corner, set that time: they start 5 minutes in and
+take 57 to 60 minutes. The run before the merge of the core's parallel
+units stopped at CI's limit of 7,200 s during those runs. Both exceed the
+30 minutes that the specification aims at for CI.
 
 Each bench runs on one ngspice thread. Since the machine is shared, the conv
 deck's run time is given against the first cut's deck, run side by side on the
