@@ -44,14 +44,15 @@ def test_units_with_swapped_ends_merge_and_keep_diffusion():
     assert "Cw0 A VSS 1.5e-15" in text
 
 
-def test_different_gate_width_or_bulk_stay_apart():
+def test_different_gate_size_or_bulk_stay_apart():
     text, before, after = merge_parallel.merge(netlist(
         f"X1 A G B VDD {PFET} ad=1 pd=4 as=1 ps=4 w=6 l=0.35",
         f"X2 A B B VDD {PFET} ad=1 pd=4 as=1 ps=4 w=6 l=0.35",
         f"X3 A G B VDD {PFET} ad=1 pd=4 as=1 ps=4 w=3 l=0.35",
         f"X4 A G B A {PFET} ad=1 pd=4 as=1 ps=4 w=6 l=0.35",
+        f"X5 A G B VDD {PFET} ad=1 pd=4 as=1 ps=4 w=6 l=0.35 nf=2",
     ))
-    assert (before, after) == (4, 4)
+    assert (before, after) == (5, 5)
     assert all("mult" not in values(words) for words in instances(text).values())
 
 

@@ -4,8 +4,9 @@
 # ------------------------------------------------------------------------------
 """Merge the parallel units of a flat extracted netlist into one instance each.
 
-Units merge when they have the same model, width and length, the same gate (or
-plates) and bulk, and the same pair of source and drain nets in either order.
+Units merge when they have the same model and parameters other than diffusion,
+the same gate (or plates) and bulk, and the same pair of source and drain nets
+in either order.
 A merged instance carries mult=N and m=N, so the kit scales its mismatch as
 1/sqrt(N) and ngspice evaluates it once. Its diffusion areas and perimeters
 are the means over its units, taken on the drain and source nets as drawn, so
@@ -19,6 +20,7 @@ import sys
 MOS_NODES = 4
 MIM_NODES = 2
 DIFFUSION = ("ad", "as", "pd", "ps")
+OTHER_END = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class NetlistError(Exception):
@@ -72,11 +74,12 @@ def merge(text):
         kind, nodes, model, values = found
         if "w" not in values or "l" not in values:
             raise NetlistError(f"line {number}: {words[0]} has no w or l")
+        sizes = tuple(sorted((k, v) for k, v in values.items() if k not in DIFFUSION))
         if kind == "mos":
             drain, gate, source, bulk = nodes
-            key = (kind, model, gate, bulk, values["w"], values["l"], tuple(sorted((drain, source))))
+            key = (kind, model, gate, bulk, tuple(sorted((drain, source))), sizes)
         else:
-            key = (kind, model, *nodes, values["w"], values["l"])
+            key = (kind, model, *nodes, sizes)
         groups.setdefault(key, []).append((words[0], nodes, values))
     if subckt_at is None:
         raise NetlistError("no .subckt in the netlist")
@@ -92,8 +95,7 @@ def merge(text):
             for _, unit_nodes, unit in units:
                 swapped = unit_nodes[0] != drain
                 for k in DIFFUSION:
-                    own = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[k] if swapped else k
-                    totals[k] += float(unit.get(own, 0.0))
+                    totals[k] += float(unit.get(OTHER_END[k] if swapped else k, 0.0))
             values = {**{k: f"{totals[k] / count:.6g}" for k in DIFFUSION}, **values}
         if count > 1:
             values |= {"mult": str(count), "m": str(count)}
