@@ -2,6 +2,9 @@
 * adc_bench.inc  converter fixture shared by the converter benches
 * ------------------------------------------------------------------------------
 * Each deck sets fin, ampl, duty, treset and vic before including this file.
+* CLK first rises at one period, 500 ns. A deck with treset = 100 ns leaves
+* 400 ns from the rise of RST_N for the comparator's warm-up decisions and the
+* tracking after them; the start-up deck's reset of 20 ns leaves more.
 .include $ROOT/cells/leons_adc.spice
 
 .param period = 500n

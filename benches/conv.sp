@@ -6,7 +6,7 @@ LEONS converter, 100 conversions of a slow -3 dBFS sine
 .param fin    = 20k
 .param ampl   = 0.21225
 .param duty   = 0.5
-.param treset = 300n
+.param treset = 100n
 .include $ROOT/benches/adc_bench.inc
 
 .control

@@ -5,7 +5,7 @@ LEONS converter, CLK high for 10% of the period
 .param fin    = 20k
 .param ampl   = 0.21225
 .param duty   = 0.1
-.param treset = 300n
+.param treset = 100n
 .include $ROOT/benches/adc_bench.inc
 
 .control

@@ -5,7 +5,7 @@ LEONS converter, zero differential input after a full reset
 .param fin    = 20k
 .param ampl   = 0
 .param duty   = 0.5
-.param treset = 300n
+.param treset = 100n
 .include $ROOT/benches/adc_bench.inc
 
 .control

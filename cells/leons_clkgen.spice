@@ -80,7 +80,12 @@ XTO   VDD VSS TRKB TRK          leons_clkgen_inv wn=2 wp=4
 * comparator clock: rises one settling delay after CEN and !TRK meet
 * CLKC falls only when the logic drops CEN in answer to RDY, so RDY stays high
 * until the logic has taken the bit and no decision can be lost between them.
-XEN   VDD VSS CEN TRKB ENB      leons_clkgen_nand2
+* CEN while TRKT is high enables CLKC too. In a conversion CEN and TRKT are
+* never high together; the logic raises both only for its warm-up decisions
+* after reset, which run while the top plates track. TRKW = !TRK or TRKT, from
+* TRKN, which is TRK before its buffers.
+XTW   VDD VSS TRKN TRKTB TRKW   leons_clkgen_nand2
+XEN   VDD VSS CEN TRKW ENB      leons_clkgen_nand2
 XENI  VDD VSS ENB EN            leons_clkgen_inv
 XCD   VDD VSS EN END            leons_clkgen_delay l=2 c=4 wr=2 $ 4.8 ns at ss_1v62_m20
 XCN   VDD VSS EN END CLKN       leons_clkgen_nand2

@@ -151,9 +151,14 @@ XONN OUTN B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.8
 XONP OUTN B VDD VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.37 as=0.37 pd=3.14 ps=3.14
 
 * RDY = OUTP or OUTN, as a NAND of the latch nodes. Its weak PMOS puts the
-* threshold low, so RDY rises after the output inverters have switched.
-XRN1 RDY A  R1  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRN2 R1  B  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* threshold low, so RDY rises after the output inverters have switched. The
+* NMOS stack is drawn twice at half width, A over B and B over A, so that A and
+* B carry the same load and the same wiring to RDY: one stack alone gave 5 to
+* 10 mV of offset at the residue input on the extracted core at ff_1v98_85.
+XRN1 RDY A  R1  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRN2 R1  B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRN3 RDY B  R2  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRN4 R2  A  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XRP1 RDY A  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRP2 RDY B  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -12,8 +12,10 @@ LEONS design review table
 The plan was reviewed twice before design work, and the first cut was reviewed
 once it converted. Each finding below is a case that failed on paper or in a
 run, with its severity, the fix taken and the test or run that covers it now.
-Cases DR1 to DR6 come from the first review, DR7 to DR10 from the second and
-DR11 to DR15 from the review of the first cut. A cover marked pending is
+Cases DR1 to DR6 come from the first review, DR7 to DR10 from the second,
+DR11 to DR15 from the review of the first cut, DR16 and DR17 from the first
+runs on the extracted core, and DR18 to DR20 from the review of the warm-up
+that DR16 added. A cover marked pending is
 listed in ``signoff/pending``.
 
 .. list-table::
@@ -169,4 +171,53 @@ listed in ``signoff/pending``.
        conv deck then takes 0.96 of the first cut's time, run side by side
        over 20 conversions at tt_1v80_27.
      - The design failures, section 5, and the open item conv-runtime.
-
+   * - DR16
+     - Only the comparator's decisions refresh its tails, so the operating
+       point, or a pause with the clock stopped, leaves them near VDD. From
+       1.5 V up no decision came within 20 ns at tt_1v80_27, the timeout
+       forced OUTP, and the first codes after the reset swung between 0 and
+       63 for 4 to 11 conversions.
+     - serious
+     - After RST_N rises the logic runs 10 warm-up decisions while the top
+       plates track, then rests, so the first conversion starts from settled
+       tails. CEN with TRKT high lets the clock generator run CLKC for them.
+       The post script judges only the decisions of conversions.
+     - Rows duty10_codes and duty90_codes at every corner, and the warm-up
+       case of the post script's unit tests.
+   * - DR17
+     - The extracted comparator trips 9 mV from zero at ff_1v98_85 (referred
+       to the residue input, mismatch off) where the schematic trips within
+       0.2 mV: 0.1 fF between mirror nodes of the latch moves the threshold
+       by about 10 mV.
+     - serious
+     - The latch's tracks lie between VDD shields and RDY's NMOS stack is
+       drawn twice in opposite order, which leaves 2.9 mV at ff_1v98_85 and
+       5.7 mV at ss_1v62_m20. More gain ahead of the latch, or a lower tail
+       level at the fast corner, is the recorded next step.
+     - Row decisions at every corner, pending (design failures, section
+       3.13).
+   * - DR18
+     - Review of the first warm-up, run while RST_N was low: its count was
+       unknown from power-up (X on every output in Icarus), and the tails
+       leak back to 1.82 V within 0.5 ms of reset at ff_1v98_85, so a long
+       reset undid it.
+     - serious
+     - The warm-up runs after RST_N rises, and its count is cleared in reset
+       like every other register.
+     - Rows duty10_codes and duty90_codes; the Icarus reset test of the logic
+       (logic_reset) is pending.
+   * - DR19
+     - With the clock stopped and RST_N high the tails leak towards VDD (from
+       1.1 V they rise 91 mV in 10 ms at tt_1v80_27), and no warm-up follows.
+     - moderate
+     - None in the circuit yet: RST_N must be pulsed after a pause.
+     - Open item tail-rest.
+   * - DR20
+     - A CLK rise within the warm-up ends it early and cuts tracking short:
+       12 ns of tracking gave a code 5.7 LSB off at ss_1v62_m20. Nothing
+       checks how many warm-up decisions ran.
+     - moderate
+     - The converter benches release RST_N 400 ns before the first CLK rise,
+       which the datasheet must state. The logic does not flag an early
+       first conversion yet.
+     - Open items early-clk and warm-up-check.

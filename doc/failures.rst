@@ -331,47 +331,97 @@ ss_1v62_m20 is the highest figure on the extracted core), but the crossing at
 ff_1v62_85 read 597 uV on the schematic, so Cd was not cut. The energy stays
 on the pending list.
 
-3.13 Wrong decisions after the reset and an offset at ff_1v98_85
-----------------------------------------------------------------
+3.13 Wrong decisions after the reset and an offset of the extracted comparator
+------------------------------------------------------------------------------
 
-The first run of every converter bench on the extracted core (``.ci/run``,
-whose figures the README gives) missed three rows of the project's own:
-decisions (99 misses at ff_1v98_85, 11 at ss_1v62_m20, 8 at tt_1v80_27) and
-duty10_codes and duty90_codes (44.1 LSB at ff_1v98_85, 36.2 LSB at
-tt_1v80_27). Two faults lie behind them.
+The first run of every converter bench on the extracted core (``.ci/run`` on
+be16858) missed three rows of the project's own: decisions (99 misses at
+ff_1v98_85, 11 at ss_1v62_m20, 8 at tt_1v80_27) and duty10_codes and
+duty90_codes (44.1 LSB at ff_1v98_85, 36.2 LSB at tt_1v80_27). Two faults lie
+behind them.
 
-After the reset the comparator's tails have not yet charged. The first two
-decisions of the first conversion take 18 ns in place of 9.8 ns at tt_1v80_27,
-and go against the sign of top + 3 V1 + 12 V2 even at -288 mV. The wrong code
-puts up to 136 mV on V1, and the loop then swings between codes 0 and 63 until
-the integrators recover: for 4 conversions at tt_1v80_27 and 11 at ff_1v98_85.
-The duty rows take the largest code error over all 12 conversions of their
-runs, so they read these first conversions. The schematic core also decides
-its first conversion wrong at ff_1v98_85 (code 11 against about 32), but
-recovers in two conversions (conv, schematic core, first 24 conversions). The
-startup row, from V1, V2 and the tails at 0 V, reads 12 conversions at
-ss_1v62_m20, 6 at ff_1v98_85 and 4 at tt_1v80_27 on the extracted core, within
-its 20.
+**Tails far from their level.** The first record of this fault said that the
+tails had not yet charged. They had in fact charged too far: the operating
+point from which every converter bench starts puts them at 1.74 V at
+tt_1v80_27 and 1.84 V at ff_1v98_85 (conv, first 2.4 us, tails saved), as a
+long pause with the clock stopped would too, since only the comparator's own
+decisions refresh them. One decision of the extracted core alone from tails
+set by ``.ic``, at plus and minus 20 mV of top + 3 V1 + 12 V2, went the right
+way only for tails of 1.0 to 1.2 V at ff_1v98_85, 1.2 to 1.4 V at tt_1v80_27
+and 1.3 to 1.5 V at ss_1v62_m20, against settled levels of 1.23, 1.28 and
+1.35 V. From 1.5 V up at tt_1v80_27 and ss_1v62_m20 no decision came within
+20 ns, so the clock generator's timeout forced OUTP, which is the 18 ns first
+decision against -288 mV of the first record. The wrong first code put up to
+136 mV on V1, and the loop swung between codes 0 and 63 for 4 to 11
+conversions.
 
-At ff_1v98_85 the extracted core also trips at top + 3 V1 + 12 V2 of about
--17 mV, where the schematic core trips within 1 mV of zero (the same 24
-conversions). The loop carries this offset on its integrators, so the codes
-stay right, but about one decision a conversion falls inside it and counts as
-a miss. At tt_1v80_27 no decision after the first six conversions missed, and at
-ss_1v62_m20 the 11 misses lie within 4 to 8 mV of the threshold, of both signs.
-The extraction gives DN 4.5 fF more wiring than DP, 1.8 fF of it to T0, and
-V2P 1.6 fF more than V2N to S2. Mirroring every wiring capacitor of DP and DN
-in a copy of the netlist left the threshold at -17 mV, and mirroring those of
-TOP, V1 and V2 as well left it at -17 to -19 mV (conv at ff_1v98_85, first 24
-conversions each). The devices of both halves agree in size, count and
-diffusion. The offsets that cmp_gain prints for the core alone (16 x0, three
-mismatch samples) average 17.4 mV at ff_1v98_85 against 1.4 mV at tt_1v80_27
-and 7.4 mV at ss_1v62_m20, which points to a static offset of the extracted
-comparator at the fast corner. The cause is therefore not found yet, and the three rows stay on
-the pending list. The next steps are a decision of the extracted core alone at
-ff_1v98_85 with its inputs at zero, which separates a static offset from the
-loop's timing, and tails precharged during the reset, which would end the
-wrong first conversions.
+Fix, first form: while RST_N was low the logic ran 15 warm-up decisions with
+tracking held off. A review of that change found two serious faults. The count
+was cleared only while RST_N was high, so from power-up it was unknown (every
+output of the logic read X in an Icarus run that drove RST_N from 1 to 0). And
+the tails leak back towards VDD once the decisions stop, from 1.3 V to 1.82 V
+in 0.5 ms at ff_1v98_85 (the schematic comparator alone at rest), so a long
+reset undid the warm-up.
+
+Fix, second form: the warm-up ran after RST_N rose, still with tracking held
+off. The DAC's reset code then split the top plates by 0.54 V, so the residue
+pair's tail settled 0.15 V below the others at ss_1v62_m20 and the first codes
+of duty10 were 2.4 to 3.2 LSB off (duty10, whole, at the three corners).
+
+Fix, kept: the warm-up runs after RST_N rises. Its count is cleared in reset
+like every other register, and the comparator makes 10 decisions while the top
+plates track, so every pair sees VCM as in a conversion. The logic signals them
+with CEN while TRKT is high, which never happens in a conversion, and the clock
+generator lets CLKC run on it. The first CLK rise ends the warm-up. The
+converter benches release RST_N 400 ns before the first CLK rise. The post
+script judges only the decisions of conversions, from each sampling edge to its
+DRDY. A pause with the clock stopped and RST_N high still lets the tails leak,
+so RST_N must be pulsed after one (open item tail-rest), and a CLK rise within
+the warm-up is not flagged yet (open item early-clk).
+
+**Offset of the extracted comparator.** A decision deck of the core alone,
+cmp_gain's search for the balance x0 with mismatch off (16 x0, referred to the
+residue input), reads 9.2 mV at ff_1v98_85, 2.9 mV at tt_1v80_27 and 7.2 mV at
+ss_1v62_m20 on the extracted core, and 0.2 mV on the schematic core at
+ff_1v98_85. With every wiring capacitor taken out of a copy of the netlist it
+reads 0.6 mV at ff_1v98_85, and with only those of the latch nodes taken out
+1.8 mV. Setting one pair of mirror capacitors to their mean in a copy moved the
+offset at ff_1v98_85 by 16 mV for IP to A (0.66 fF) against IN to B (0.79 fF),
+by 10.5 mV for IP to OUTP (0.04 fF) against IN to OUTN (0.17 fF), and by 10 mV
+for IP to R1 (0.31 fF) against IN to R1 (0.19 fF). The latch's inputs follow
+two stages of low gain, and the residue pair is a sixteenth of the
+preamplifier, so 0.1 fF between mirror nodes of the latch moves the residue's
+threshold by about 10 mV. The offset also grows with the tail level, and at
+ff_1v98_85 the settled tail lies just above the range in which 20 mV was
+resolved.
+
+- Attempt 1 (the first record): every wiring capacitor of DP and DN, then also
+  of TOP, V1 and V2, mirrored in copies of the netlist: -17 to -19 mV in conv
+  at ff_1v98_85.
+- Attempt 2: the comparator's metal1 tracks reordered so that A, B, IP and IN
+  each lie between two VDD shields, with X, Y, OUTP and OUTN on one row between
+  shields: -5.3, -0.2 and +3.3 mV at ff_1v98_85, tt_1v80_27 and ss_1v62_m20.
+- Attempt 3: on top of attempt 2, RDY's NMOS stack drawn twice at half width
+  in opposite order, A over B and B over A: +2.9, +1.4 and +5.7 mV. Shields around the stack's two
+  inner nodes and the middle stage's enable switch split between the stage's
+  ends, tried on top of it, read +6.4, +1.4 and +5.7 mV: the split moved only
+  the share of DP and DN, and the shields nothing. In conv over 24 conversions
+  at ff_1v98_85 the NAND alone missed 6 decisions (top + 3 V1 + 12 V2 of -3.9
+  to -5.8 mV) and the tried variant 13 (-4 to -13 mV), so the NAND alone is
+  kept. The wiring of A and B, IP and IN, X and Y, and OUTP and OUTN now
+  differs by at most 0.05 fF between mirror nodes.
+
+With every wiring capacitor of the latch nodes, DP, DN, TOP, V1 and V2 set to
+the mean of its mirror pair in a copy of the tried variant's netlist, the
+offset is 0.2 mV at ff_1v98_85 and ss_1v62_m20, so the rest is layout. DP and
+DN alone (DN carries 4 to 5 fF more than DP) move it by -5.9 mV (kept layout)
+or -2.3 mV (tried variant) at ff_1v98_85 and by +2.7 mV at ss_1v62_m20, so no
+single correction of the loads serves both corners. A mirror match of 0.01 fF
+is beyond what drawing can hold, so the decisions row stays on the pending list with its figure. The lever left is the
+comparator's gain ahead of the latch, or a lower tail level at ff_1v98_85 (a
+smaller refresh capacitor), each of which moves the comparator's noise, energy
+and timing at every corner, and is recorded here as the next step with the
+energy of section 3.12.
 
 4. Clock generator and logic
 ============================

@@ -621,7 +621,8 @@ set cmp_logic [subst {
     {nfet_01v8     0.84 0.15 1 E1   ENB  CLKD}       {pfet_01v8     0.84 0.15 1 VDD  ENB  DL4}
     {nfet_01v8     1    0.15 1 VSS  DP   CLKB}       {pfet_01v8     4    0.15 1 VDD  VM   ENB}
     {nfet_01v8     1    0.15 1 VSS  IP   CLKB}       {pfet_01v8_lvt 4    0.7  2 VM   IP   DP}
-    {nfet_01v8     1    0.15 1 R1   RDY  A}          {pfet_01v8     0.42 0.15 1 VDD  RDY  A}
+    {nfet_01v8     0.5  0.15 1 R1   RDY  A}          {pfet_01v8     0.42 0.15 1 VDD  RDY  A}
+    {nfet_01v8     0.5  0.15 1 VSS  R2   A}          -
     {nfet_01v8     0.64 0.15 1 VSS  OUTP A}          {pfet_01v8     1.28 0.15 1 VDD  OUTP A}
     {nfet_01v8     0.42 0.15 1 VSS  A    FORCE}      {pfet_01v8     0.5  0.15 1 VDD  A    CLKD}
     {nfet_01v8     4    0.5  1 VSS  X    IP}         {pfet_01v8     0.5  0.15 1 VDD  X    CLKD}
@@ -630,7 +631,8 @@ set cmp_logic [subst {
     {nfet_01v8     4    0.5  1 VSS  Y    IN   flip}  {pfet_01v8     0.5  0.15 1 VDD  Y    CLKD flip}
     {nfet_01v8     0.42 0.15 1 VSS  B    VSS  flip}  {pfet_01v8     0.5  0.15 1 VDD  B    CLKD flip}
     {nfet_01v8     0.64 0.15 1 VSS  OUTN B    flip}  {pfet_01v8     1.28 0.15 1 VDD  OUTN B    flip}
-    {nfet_01v8     1    0.15 1 VSS  R1   B    flip}  {pfet_01v8     0.42 0.15 1 VDD  RDY  B    flip}
+    {nfet_01v8     0.5  0.15 1 VSS  R1   B    flip}  -
+    {nfet_01v8     0.5  0.15 1 R2   RDY  B    flip}  {pfet_01v8     0.42 0.15 1 VDD  RDY  B    flip}
     {nfet_01v8     1    0.15 1 VSS  IN   CLKB flip}  {pfet_01v8_lvt 4    0.7  2 VM   IN   DN   flip}
     {nfet_01v8     1    0.15 1 VSS  DN   CLKB flip}  -
     {nfet_01v8     1    0.15 1 VSS  TEN  CLKB}       {pfet_01v8     2    0.15 1 VDD  TS   CLKB}
@@ -642,13 +644,19 @@ set cmp_logic [subst {
 set cmp_tracks {
     {CLKC DL4 FORCE TS F1}
     {DN1 E1 R1 TEN}
+    {R2}
     {ENB VM RFB}
+    {TENB}
     {RDY}
-    {X OUTP TENB}
+    {VDD}
+    {X OUTP Y OUTN}
+    {VDD}
     {A}
+    {VDD}
     {B}
-    {Y OUTN}
+    {VDD}
     {IP IN}
+    {VDD}
     {CLKB}
     {CLKD}
     {VDD}
@@ -666,7 +674,7 @@ set logic_mid [expr {[dict get $logic x1] / 2.0}]
 set axis [expr {([dict get $logic from A] + [dict get $logic to B]) / 2.0}]
 set block_from [dict get $logic from IP]
 set block_to [dict get $logic to IN]
-foreach net {R1 RDY CLKD} {
+foreach net {R1 R2 RDY CLKD} {
     set from [expr {max([dict get $logic from $net], $block_from)}]
     set to [expr {min([dict get $logic to $net], $block_to)}]
     set from [expr {min($from, 2 * $axis - $to)}]

@@ -40,6 +40,7 @@ module leons_logic (
     logic [5:0] cut_code;
     logic       finished;
     logic       released;
+    logic       woken;
 
     wire busy = convert && !released;
 
@@ -52,7 +53,9 @@ module leons_logic (
             rise_start     <= '0;
             fall_start     <= '0;
             cut_code       <= '0;
+            woken          <= 1'b0;
         end else begin
+            woken          <= 1'b1;
             convert        <= !busy;
             cut            <= busy;
             cut_shown      <= busy || (cut_shown && !finished);
@@ -62,6 +65,29 @@ module leons_logic (
             if (busy)
                 cut_code   <= dac;
         end
+    end
+
+    // -------------------------------------------------------------------------
+    // Warm-up after reset
+    // -------------------------------------------------------------------------
+    // Only the comparator's own decisions refresh its tails. In reset or a
+    // pause they leak towards VDD, where a decision stalls until the timeout
+    // forces it. When RST_N rises the comparator makes WARM_DECISIONS
+    // decisions while the top plates track, so every pair sees its inputs at
+    // VCM as in a conversion, and then rests with every tail at its working
+    // level. CEN with TRKT high tells the clock generator to run CLKC for
+    // them. From VDD the tails need five or six decisions. The first CLK rise
+    // ends the warm-up, so CLK must rise no sooner than the warm-up allows.
+    localparam logic [3:0] WARM_DECISIONS = 4'd10;
+
+    logic [3:0] warm;
+    wire        warming = rst_n && !woken && warm != WARM_DECISIONS;
+
+    always_ff @(posedge cmp_rdy or negedge rst_n) begin
+        if (!rst_n)
+            warm <= '0;
+        else if (warming)
+            warm <= warm + 4'd1;
     end
 
     // -------------------------------------------------------------------------
@@ -84,7 +110,7 @@ module leons_logic (
     // ends CLKC on the fall of CEN and starts its settling delay on the rise,
     // so no decision is lost and every DAC code is out before the next clock,
     // whatever the logic's own delay.
-    assign cen       = armed && !cmp_rdy;
+    assign cen       = (armed || warming) && !cmp_rdy;
     assign s1        = convert && decided && rises == 2'd0;
     assign gap       = convert && decided && rises == 2'd1 && falls == 2'd0;
     assign s2        = convert && decided && rises == 2'd1 && falls == 2'd1;

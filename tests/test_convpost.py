@@ -88,6 +88,13 @@ def test_wrong_decision(tmp_path):
     assert figures(tmp_path, conversions)[0]["dec_miss"] == 1
 
 
+def test_warm_up_decisions_are_not_judged(tmp_path):
+    found = figures(tmp_path, [{} for _ in range(COUNT)], warm=4)[0]
+    assert found["dec_miss"] == 0
+    assert found["v1_cm_mv"] == pytest.approx(0, abs=1e-3)
+    assert found["v2_cm_mv"] == pytest.approx(0, abs=1e-3)
+
+
 def test_flag_count(tmp_path):
     conversions = [{} for _ in range(COUNT)]
     conversions[3]["flag"] = conversions[9]["flag"] = True

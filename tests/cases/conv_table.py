@@ -6,8 +6,10 @@
 Each conversion is a dict that may set code, busy, settle, gap, residue,
 outp_wrong, flag, top_cm, v1_cm, v2_cm, v1_cm_idle and v2_cm_idle. The common
 modes are offsets: top_cm from VCM, v1_cm and v2_cm from the top plates' during
-the decisions, and the idle ones from VCM while the converter tracks. Times are
-in seconds, voltages in volts.
+the decisions, and the idle ones from VCM while the converter tracks. warm
+puts that many warm-up decisions before the first conversion, as in reset,
+each against the sign of a residue of -50 mV and with the top plates' common
+mode 0.4 V above V1's and V2's. Times are in seconds, voltages in volts.
 """
 import numpy as np
 
@@ -57,7 +59,7 @@ class Wave:
         return np.interp(grid, times, values)
 
 
-def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False):
+def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False, warm=0):
     """The table as text, in the form ngspice wrdata writes with wr_vecnames and wr_singlescale,
     or as the bytes of a binary raw file."""
     count = len(conversions)
@@ -68,7 +70,17 @@ def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False):
     waves["trkt"], waves["trk"] = Wave(VDD), Wave(VDD)
     waves["topc"], waves["v1c"], waves["v2c"] = Wave(VCM), Wave(VCM), Wave(VCM)
     v1 = v2 = 0.0
-    start = 10e-9
+    for decision in range(warm):
+        strobe = 5e-9 + decision * 15e-9
+        waves["topd"].step(strobe - 2e-9, -0.05)
+        waves["topc"].step(strobe - 2e-9, VCM + 0.4)
+        waves["outp"].step(strobe, VDD)
+        waves["clkc"].step(strobe, VDD)
+        waves["rdy"].step(strobe + 5e-9, VDD)
+        waves["clkc"].step(strobe + 7e-9, 0.0)
+        waves["rdy"].step(strobe + 8e-9, 0.0)
+        waves["outp"].step(strobe + 8e-9, 0.0)
+    start = 10e-9 + warm * 15e-9
     for index, settings in enumerate(conversions):
         busy, settle = settings.get("busy", 200e-9), settings.get("settle", 100e-9)
         vin = vin_lsb[index] * LSB
