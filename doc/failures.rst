@@ -47,6 +47,21 @@ The first integ deck took 74 s at one corner, because ngspice caps its step at
 the print step and 0.1 ns gave 8,500 points. A print step of 1 ns gives the
 same b to four digits in 12 s.
 
+2.3 b of the first sharing step fitted high
+--------------------------------------------
+
+share_b1 read 0.7804 at ff_1v98_85 against its row's 0.78 (``.ci/run`` on
+8317432), and 0.7653 in the run before, while the integ bench gives 0.7485 at
+that corner. The post script fitted V1 after S1 as b V1 before plus c times
+the residue, with no constant. Each sharing also leaves a constant
+differential step (S1's charge injection and the comparator's kick), and V1's
+mean is not zero, since the loop carries the comparator's offset on it, so the
+fit handed the step's share to b, by an amount that moved with the offset.
+With a constant in the fit the same run gives 0.7568 at ff_1v98_85, 0.7520 at
+tt_1v80_27 and 0.7472 at ss_1v62_m20, and b2, whose fit gains the same
+constant, moves by less than 0.001. A unit test with a step of 0.3 mV on each
+sharing reads 0.81 with the old fit and 0.750 with the new one.
+
 3. Comparator
 =============
 
@@ -368,9 +383,16 @@ off. The DAC's reset code then split the top plates by 0.54 V, so the residue
 pair's tail settled 0.15 V below the others at ss_1v62_m20 and the first codes
 of duty10 were 2.4 to 3.2 LSB off (duty10, whole, at the three corners).
 
+Fix, third form: the warm-up ran after RST_N rose while the top plates
+tracked. Its decisions kicked the floating V1 and V2, whose common mode then
+sat 12.5 and 12.9 mV above the top plates' in the first conversion at
+ss_1v62_m20 and fell by a quarter a conversion (``.ci/run`` on 8317432, rows
+v1_cm and v2_cm).
+
 Fix, kept: the warm-up runs after RST_N rises. Its count is cleared in reset
 like every other register, and the comparator makes 10 decisions while the top
-plates track, so every pair sees VCM as in a conversion. The logic signals them
+plates track and the integrators are held at VCM, so every pair sees VCM as in
+a conversion and no kick stays on C1 or C2. The logic signals them
 with CEN while TRKT is high, which never happens in a conversion, and the clock
 generator lets CLKC run on it. The first CLK rise ends the warm-up. The
 converter benches release RST_N 400 ns before the first CLK rise. The post

@@ -202,17 +202,26 @@ def power(table, first, last):
 
 
 def shared_zero(before, after, shared):
-    """b of after = b before + (1 - b) shared, fitted over every conversion."""
-    spread = np.sum((before - shared) ** 2)
-    if spread == 0:
+    """b of after = b before + (1 - b) shared + k, fitted over every conversion.
+
+    k is the constant differential step that the switch leaves, its charge
+    injection and the comparator's kick. Without it the fit hands k's share to
+    b whenever the integrator's mean is not zero.
+    """
+    matrix = np.column_stack([before - shared, np.ones_like(before)])
+    if np.linalg.matrix_rank(matrix) < 2:
         raise ConvError("the integrator state never differs from the voltage it shares, so b can't be fitted")
-    return float(np.sum((after - shared) * (before - shared)) / spread)
+    return float(np.linalg.lstsq(matrix, np.asarray(after - shared), rcond=None)[0][0])
 
 
 def fitted_zero(before, after, drive):
-    """b of after = b before + c drive, with c free, fitted over every conversion."""
-    matrix = np.column_stack([before, drive])
-    if np.linalg.matrix_rank(matrix) < 2:
+    """b of after = b before + c drive + k, with c and k free, fitted over every conversion.
+
+    k is the constant differential step that the switch leaves, as in
+    shared_zero.
+    """
+    matrix = np.column_stack([before, drive, np.ones_like(before)])
+    if np.linalg.matrix_rank(matrix) < 3:
         raise ConvError("the integrator states and their drive never vary apart, so b can't be fitted")
     return float(np.linalg.lstsq(matrix, np.asarray(after), rcond=None)[0][0])
 

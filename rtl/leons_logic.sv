@@ -73,8 +73,9 @@ module leons_logic (
     // Only the comparator's own decisions refresh its tails. In reset or a
     // pause they leak towards VDD, where a decision stalls until the timeout
     // forces it. When RST_N rises the comparator makes WARM_DECISIONS
-    // decisions while the top plates track, so every pair sees its inputs at
-    // VCM as in a conversion, and then rests with every tail at its working
+    // decisions while the top plates track and the integrators are held at
+    // VCM, so every pair sees its inputs at VCM as in a conversion and no kick
+    // is left on C1 or C2, and then rests with every tail at its working
     // level. CEN with TRKT high tells the clock generator to run CLKC for
     // them. From VDD the tails need five or six decisions. The first CLK rise
     // ends the warm-up, so CLK must rise no sooner than the warm-up allows.
@@ -116,7 +117,7 @@ module leons_logic (
     assign s2        = convert && decided && rises == 2'd1 && falls == 2'd1;
     assign finished  = convert && decided && rises == 2'd2;
     assign share_req = s1 || s2;
-    assign rst_int   = !rst_n;
+    assign rst_int   = !rst_n || warming;
 
     // Tracking waits for SACK to fall after S2, so the top-plate switch can
     // never close while S2 is still on.

@@ -82,6 +82,12 @@ def test_dead_second_integrator(tmp_path):
     assert found["share_b1"] == pytest.approx(0.75, abs=1e-3)
 
 
+def test_sharing_step_is_not_taken_for_b(tmp_path):
+    found = figures(tmp_path, [{} for _ in range(COUNT)], vin_lsb=sine() + 0.3, step=0.3e-3)[0]
+    assert found["share_b1"] == pytest.approx(0.75, abs=1e-3)
+    assert found["share_b2"] == pytest.approx(0.75, abs=1e-3)
+
+
 def test_wrong_decision(tmp_path):
     conversions = [{"residue": 0.02} for _ in range(COUNT)]
     conversions[7]["outp_wrong"] = True

@@ -9,7 +9,9 @@ modes are offsets: top_cm from VCM, v1_cm and v2_cm from the top plates' during
 the decisions, and the idle ones from VCM while the converter tracks. warm
 puts that many warm-up decisions before the first conversion, as in reset,
 each against the sign of a residue of -50 mV and with the top plates' common
-mode 0.4 V above V1's and V2's. Times are in seconds, voltages in volts.
+mode 0.4 V above V1's and V2's. step is a constant differential step that
+each sharing leaves on V1 and V2, as a switch's charge injection would. Times
+are in seconds, voltages in volts.
 """
 import numpy as np
 
@@ -59,7 +61,7 @@ class Wave:
         return np.interp(grid, times, values)
 
 
-def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False, warm=0):
+def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False, warm=0, step=0.0):
     """The table as text, in the form ngspice wrdata writes with wr_vecnames and wr_singlescale,
     or as the bytes of a binary raw file."""
     count = len(conversions)
@@ -116,12 +118,12 @@ def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False, warm=0):
         # Sharing
         share = start + busy - 60e-9
         waves["s1"].step(share, VDD)
-        v1 = b1 * v1 + (1 - b1) * residue
+        v1 = b1 * v1 + (1 - b1) * residue + step
         waves["v1d"].step(share + 2e-9, v1)
         waves["topd"].step(share + 2e-9, v1)
         waves["s1"].step(share + 25e-9, 0.0)
         waves["s2"].step(share + 30e-9, VDD)
-        v2 = b2 * v2 + (1 - b2) * v1
+        v2 = b2 * v2 + (1 - b2) * v1 + step
         waves["v2d"].step(share + 32e-9, v2)
         waves["topd"].step(share + 32e-9, v2)
         waves["s2"].step(share + 55e-9, 0.0)

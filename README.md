@@ -183,8 +183,8 @@ matplotlib for the plot tool.
 
 RST_N low resets the logic, opens S1 and S2 and returns V1 and V2 to VCM; the
 comparator rests. When RST_N rises the comparator makes 10 warm-up decisions
-while the input tracks, which sets its refreshed tails at their working level,
-and then rests until the first CLK rise. The warm-up took 173 ns at
+while the input tracks and V1 and V2 stay at VCM, which sets its refreshed
+tails at their working level, and then rests until the first CLK rise. The warm-up took 173 ns at
 ff_1v98_85, 220 ns at tt_1v80_27 and 287 ns at ss_1v62_m20 (duty10, from tails
 near VDD), and the converter benches give the first CLK rise 400 ns after
 RST_N rises. A CLK rise within the warm-up ends it early, and the first
