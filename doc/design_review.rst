@@ -179,8 +179,8 @@ listed in ``signoff/pending``.
        63 for 4 to 11 conversions.
      - serious
      - After RST_N rises the logic runs 10 warm-up decisions while the top
-       plates track, then rests, so the first conversion starts from settled
-       tails. CEN with TRKT high lets the clock generator run CLKC for them.
+       plates track and the integrators stay at VCM until the first CLK rise,
+       then rests, so the first conversion starts from settled tails. CEN with TRKT high lets the clock generator run CLKC for them.
        The post script judges only the decisions of conversions.
      - Rows duty10_codes and duty90_codes at every corner, and the warm-up
        case of the post script's unit tests.

@@ -389,10 +389,24 @@ sat 12.5 and 12.9 mV above the top plates' in the first conversion at
 ss_1v62_m20 and fell by a quarter a conversion (``.ci/run`` on 8317432, rows
 v1_cm and v2_cm).
 
+Fix, fourth form: the integrators were held at VCM during the warm-up only.
+Their hold ended at the RDY rise of the last warm-up decision, so the kick of
+that decision's reset stayed on C1 and C2, and V2's common mode sat 19.7 mV
+below the top plates' in the first conversion at ff_1v98_85 (``.ci/run`` on
+7cdd7f6, row v2_cm).
+
 Fix, kept: the warm-up runs after RST_N rises. Its count is cleared in reset
 like every other register, and the comparator makes 10 decisions while the top
 plates track and the integrators are held at VCM, so every pair sees VCM as in
-a conversion and no kick stays on C1 or C2. The logic signals them
+a conversion. The integrators stay held until the first CLK rise. Over the
+first 4 conversions of conv the common modes of V1 and V2 then sit within
+1.15 and 1.14 mV of the top plates' at ff_1v98_85, 1.28 and 1.60 mV at
+ss_1v62_m20 and 0.68 and 0.54 mV at tt_1v80_27, and the codes are within 1.42
+LSB of their inputs; ``.ci/run`` was not repeated on this form. The start-up
+bench's 20 ns reset now ends in a warm-up that also returns V1 and V2 to VCM,
+so its row no longer starts the loop from V1 = V2 = 0 V; a start from there
+needs the integrators' hold to be left out of that bench, which is not done
+yet (open item startup-premise). The logic signals them
 with CEN while TRKT is high, which never happens in a conversion, and the clock
 generator lets CLKC run on it. The first CLK rise ends the warm-up. The
 converter benches release RST_N 400 ns before the first CLK rise. The post

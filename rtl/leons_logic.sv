@@ -74,9 +74,10 @@ module leons_logic (
     // pause they leak towards VDD, where a decision stalls until the timeout
     // forces it. When RST_N rises the comparator makes WARM_DECISIONS
     // decisions while the top plates track and the integrators are held at
-    // VCM, so every pair sees its inputs at VCM as in a conversion and no kick
-    // is left on C1 or C2, and then rests with every tail at its working
-    // level. CEN with TRKT high tells the clock generator to run CLKC for
+    // VCM, so every pair sees its inputs at VCM as in a conversion, and then
+    // rests with every tail at its working level. The integrators stay held
+    // until the first CLK rise, since a release within the last decision left
+    // that decision's reset kick on C1 and C2. CEN with TRKT high tells the clock generator to run CLKC for
     // them. From VDD the tails need five or six decisions. The first CLK rise
     // ends the warm-up, so CLK must rise no sooner than the warm-up allows.
     localparam logic [3:0] WARM_DECISIONS = 4'd10;
@@ -117,7 +118,7 @@ module leons_logic (
     assign s2        = convert && decided && rises == 2'd1 && falls == 2'd1;
     assign finished  = convert && decided && rises == 2'd2;
     assign share_req = s1 || s2;
-    assign rst_int   = !rst_n || warming;
+    assign rst_int   = !rst_n || !woken;
 
     // Tracking waits for SACK to fall after S2, so the top-plate switch can
     // never close while S2 is still on.

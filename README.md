@@ -41,31 +41,31 @@ are the rows that the extracted core misses, as listed in `signoff/pending`.
 |---|---|---|---|---|---|
 | sndr | at least 64 dB | none | pending | model | model not built |
 | sfdr | at least 68 dB | none | pending | model | model not built |
-| gain1 | 2.85 to 3.15 | 3.101 (ss_1v62_m20, sample 2 of 3), 3.025 at least | met | extracted | cmp_gain |
-| gain2 | 11.4 to 12.6 | 12.295 (ss_1v62_m20, sample 3 of 3), 11.973 at least | met | extracted | cmp_gain |
-| core_gain2 | 11.4 to 12.6 | 12.295 (ss_1v62_m20, sample 3 of 3), 11.973 at least | met | extracted | cmp_gain, signoff/core.toml |
-| b1 | 0.72 to 0.78 | 0.7487 (ff_1v98_85), 0.7502 at most | met | extracted | integ |
-| b2 | 0.72 to 0.78 | 0.7512 (ff_1v98_85), 0.7496 at least | met | extracted | integ |
-| noise | at most 600 uV | 506.6 uV (ss_1v62_m20), a .noise estimate | met | extracted | cmp_noise |
-| conv_time | at most 400 ns | 282.8 ns (ss_1v62_m20) | met | extracted | conv |
-| power | at most 80 uW | 66.1 uW (tt_1v80_27), without the logic | met, logic open | extracted | conv |
-| function_tt | at most 0.5 LSB | 0.058 LSB (tt_1v80_27) | met | extracted | conv |
-| function | at most 0.5 LSB | 0.130 LSB (ff_1v98_85) | met | extracted | conv |
+| gain1 | 2.85 to 3.15 | 3.142 (ss_1v62_m20, sample 1 of 3), 3.027 at least | met | extracted | cmp_gain |
+| gain2 | 11.4 to 12.6 | 12.451 (ss_1v62_m20, sample 1 of 3), 11.953 at least | met | extracted | cmp_gain |
+| core_gain2 | 11.4 to 12.6 | 12.441 (ss_1v62_m20, sample 1 of 3), 11.963 at least | met | extracted | cmp_gain, signoff/core.toml |
+| b1 | 0.72 to 0.78 | 0.7485 (ff_1v98_85), 0.7501 at most | met | extracted | integ |
+| b2 | 0.72 to 0.78 | 0.7511 (ff_1v98_85), 0.7495 at least | met | extracted | integ |
+| noise | at most 600 uV | 504.1 uV (ss_1v62_m20), a .noise estimate | met | extracted | cmp_noise |
+| conv_time | at most 400 ns | 276.5 ns (ss_1v62_m20) | met | extracted | conv |
+| power | at most 80 uW | 68.5 uW (tt_1v80_27), without the logic | met, logic open | extracted | conv |
+| function_tt | at most 0.5 LSB | 0.057 LSB (tt_1v80_27) | met | extracted | conv |
+| function | at most 0.5 LSB | 0.090 LSB (ff_1v98_85) | met | extracted | conv |
 | agree | at most 0.25 LSB | none | pending | model | model not built |
 | logic_bench, logic_reset | 0 | none | pending | | not built |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | pending | | not built |
-| share_b1 (own) | 0.72 to 0.78 | 0.7653 (ff_1v98_85), 0.7530 at least | met | extracted | conv |
-| share_b2 (own) | 0.72 to 0.78 | 0.7544 (ff_1v98_85), 0.7536 at least | met | extracted | conv |
-| decisions (own) | 0 misses | 99 (ff_1v98_85), 11 at ss_1v62_m20, 8 at tt_1v80_27 | pending | extracted | conv |
-| v1_cm, v2_cm (own) | -8 to 8 mV | 2.74 and 2.59 mV (ff_1v98_85), -1.70 and -1.81 mV (ss_1v62_m20) | met | extracted | conv |
-| trk_gap (own) | at least 1 ns | 1.73 ns (ff_1v98_85) | met | extracted | conv |
+| share_b1 (own) | 0.72 to 0.78 | 0.7361 (tt_1v80_27), 0.7572 at most | met | extracted | conv |
+| share_b2 (own) | 0.72 to 0.78 | 0.7639 (ff_1v98_85), 0.7541 at least | met | extracted | conv |
+| decisions (own) | 0 misses | 20 (ff_1v98_85), 7 at ss_1v62_m20, 0 at tt_1v80_27 | pending | extracted | conv |
+| v1_cm, v2_cm (own) | -8 to 8 mV | -5.74 and -19.73 mV (ff_1v98_85) in the run below, missed by v2_cm; with the integrators held until the first CLK rise, 1.15 and -1.14 mV at ff_1v98_85 and -1.28 and -1.60 mV at ss_1v62_m20 over the first 4 conversions, CI not repeated | open | extracted | conv |
+| trk_gap (own) | at least 1 ns | 1.75 ns (ff_1v98_85) | met | extracted | conv |
 | force_timeout (own) | 10 to 30 ns | 12.3 to 29.4 ns (ff_1v98_85, ss_1v62_m20) | met | schematic | clkgen_force |
-| force_release (own) | at most 1 ns | 0.22 ns (ss_1v62_m20) | met | schematic | clkgen_force |
-| startup (own) | at most 20 conversions | 12 (ss_1v62_m20), 6 at ff_1v98_85, 4 at tt_1v80_27 | met | extracted | startup |
+| force_release (own) | at most 1 ns | 0.23 ns (ss_1v62_m20) | met | schematic | clkgen_force |
+| startup (own) | at most 20 conversions | 0 (every corner), but the warm-up now returns V1 and V2 to VCM before the first conversion (open item startup-premise) | met, premise open | extracted | startup |
 | meta_complete (own) | at least 3 | 3 (every corner) | met | extracted | metastability |
 | meta_flag (own) | at least 1 | 0 | pending | extracted | metastability |
 | duty10_flags, duty90_flags (own) | 0 | 0 (every corner) | met | extracted | duty10, duty90 |
-| duty10_codes, duty90_codes (own) | at most 3.5 LSB | 44.1 LSB (ff_1v98_85), 36.2 LSB at tt_1v80_27, 3.16 LSB at ss_1v62_m20 | pending | extracted | duty10, duty90 |
+| duty10_codes, duty90_codes (own) | at most 3.5 LSB | 2.42 LSB (ff_1v98_85), 1.42 LSB at ss_1v62_m20, 0.91 LSB at tt_1v80_27 | met | extracted | duty10, duty90 |
 
 The comparator spends 3.98 pJ a decision at tt_1v80_27 on the extracted core
 (``cmp_noise.e_pj``; 2.49 pJ at ss_1v62_m20 and 5.78 pJ at ff_1v98_85), against
@@ -79,18 +79,19 @@ The power row passes on its figure, but the logic's own power is still to be
 added from the flow report, so it is kept open in the pending list.
 
 The comparator's tails are refreshed, not biased: each settles at its own level
-within about eight decisions. Start-up from 0 V on both integrators and on all
-three tails is the startup row.
+within about eight decisions, and the warm-up after RST_N rises sets them before
+the first conversion (Reset and wake-up, under Use). Start-up from 0 V on both
+integrators and on all three tails is the startup row.
 
-Three rows of the project's own are missed on the extracted core and stand in
-the pending list. The first decisions after the reset come before the tails
-have charged and go the wrong way, so the first 4 codes at tt_1v80_27 and the
-first 11 at ff_1v98_85 swing between 0 and 63 before the loop settles, which
-the duty10 and duty90 code rows read. At ff_1v98_85 the extracted comparator
-also trips about 17 mV (top + 3 V1 + 12 V2) from zero, which the loop carries
-on its integrators but the decisions row counts. The codes after start-up
-track the input at every corner (function rows). The analysis is in the design
-failures, section 3.13.
+The decisions row, of the project's own, is missed on the extracted core and
+stands in the pending list. The extracted comparator trips a few millivolts of
+top + 3 V1 + 12 V2 from zero, which the loop carries on its integrators but the
+row counts: with mismatch off the core alone trips 2.9 mV from zero at
+ff_1v98_85, 1.4 mV at tt_1v80_27 and 5.7 mV at ss_1v62_m20, against 0.2 mV for
+the schematic core at ff_1v98_85. The latch follows two stages of low gain and
+the residue pair is a sixteenth of the preamplifier, so 0.1 fF between mirror
+nodes of the latch moves the threshold by about 10 mV. Three layout attempts
+brought those differences to 0.05 fF at most (design failures, section 3.13).
 
 ### The core's layout
 
@@ -105,9 +106,12 @@ or Magic, and an LVS match in netgen. The benches simulate signoff's
 extraction of the core (`layout/extract.toml`) with its parallel units merged
 into one instance with mult and m each by `tools/merge_parallel.py`, which
 keeps every wiring capacitor and the kit's mismatch scaling. Signoff matches
-that netlist to the schematic again before any bench runs. The core measures 124.5 um x 268.0 um (33,361 um2,
-`leons_core.area_um2`). The input pairs are interdigitated about a common
-centre, with the residue pair in the middle and dummies at both ends. C1 and C2
+that netlist to the schematic again before any bench runs. The core measures
+132.2 um x 271.6 um (35,900 um2, `leons_core.area_um2`). The input pairs are
+interdigitated about a common centre, with the residue pair in the middle and
+dummies at both ends. The latch and the middle stage are drawn as a mirror
+image, with each of A, B, IP and IN on a metal1 track between two VDD shields
+and RDY's NMOS stack drawn twice in opposite order. C1 and C2
 are unit arrays with P and N interleaved inside a ring of dummy units, and
 TOPP and TOPN, V1P and V1N, and V2P and V2N are routed as mirror images.
 Extraction adds about 270 fF to V1 and 305 fF to V2, and C1 and C2 have 195
@@ -118,8 +122,8 @@ Two planted faults are [[fault]] entries of `signoff/core.toml`, each a patch
 in `tests/faults/`: a refresh unit of the second pair left out in schematic and
 layout alike, and the residue pair's refresh node strapped in metal3 over the
 RFB line, which LVS passes. Both must fail core_gain2, and both did in the
-run of `.ci/run` below: with the refresh unit left out g2 read 11.12 to 11.41
-(8 of 9 runs outside the row), and with the strap 10.79 to 11.10 (9 of 9).
+run of `.ci/run` below: with the refresh unit left out g2 read 11.11 to 11.36
+(9 of 9 runs outside the row), and with the strap 10.81 to 11.21 (9 of 9).
 
 ### Further runs outside CI
 
@@ -130,13 +134,15 @@ run of `.ci/run` below: with the refresh unit left out g2 read 11.12 to 11.41
 
 ### Run times
 
-`.ci/run` on a clean clone, with an empty HOME, took 3,885 s on this machine
-with nothing else running. `signoff/core.toml` ended in SIGNOFF PASS and
-`signoff/leons.toml` in SIGNOFF OPEN, and both gave the figures above. The
-three conv runs, one a corner, set that time: they start 5 minutes in and
-take 57 to 60 minutes. The run before the merge of the core's parallel
-units stopped at CI's limit of 7,200 s during those runs. Both exceed the
-30 minutes that the specification aims at for CI.
+`.ci/run` on a clean clone of 7cdd7f6, with an empty HOME, took 4,125 s on
+this machine with nothing else running, and gave the figures above.
+`signoff/core.toml` ended in SIGNOFF PASS. `signoff/leons.toml` ended in SIGNOFF
+FAIL on one row, v2_cm at ff_1v98_85 (-19.7 mV). The commit after that run holds
+the integrators at VCM until the first CLK rise, which mends it in short runs
+(design failures, section 3.13), and `.ci/run` was not repeated on it. The
+three conv runs, one a corner, set CI's time: they start 5 minutes in and take
+about 60 minutes. This exceeds the 30 minutes that the specification aims at
+for CI.
 
 Each bench runs on one ngspice thread. Since the machine is shared, the conv
 deck's run time is given against the first cut's deck, run side by side on the
@@ -183,8 +189,8 @@ matplotlib for the plot tool.
 
 RST_N low resets the logic, opens S1 and S2 and returns V1 and V2 to VCM; the
 comparator rests. When RST_N rises the comparator makes 10 warm-up decisions
-while the input tracks and V1 and V2 stay at VCM, which sets its refreshed
-tails at their working level, and then rests until the first CLK rise. The warm-up took 173 ns at
+while the input tracks, which sets its refreshed tails at their working level,
+and then rests; V1 and V2 stay at VCM until the first CLK rise. The warm-up took 173 ns at
 ff_1v98_85, 220 ns at tt_1v80_27 and 287 ns at ss_1v62_m20 (duty10, from tails
 near VDD), and the converter benches give the first CLK rise 400 ns after
 RST_N rises. A CLK rise within the warm-up ends it early, and the first
