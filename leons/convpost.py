@@ -253,8 +253,8 @@ def sharing(table, half, found, lsb):
 def conversion_strobes(table, half, found):
     """CLKC rises from each conversion's sampling edge to its DRDY rise.
 
-    The warm-up decisions that the comparator makes in reset judge floating top
-    plates and set only its tails, so they belong to no conversion.
+    The warm-up decisions after reset set only the comparator's tails, so they
+    belong to no conversion.
     """
     strobes = crossings(table["time"], table["clkc"], half)
     inside = np.array([edge for start, done, _, _ in found for edge in strobes if start < edge < done])
@@ -263,12 +263,12 @@ def conversion_strobes(table, half, found):
     return inside
 
 
-def decision_misses(table, half, found):
-    """Decisions of the conversions whose side differs from the sign of top + 3 V1 + 12 V2 by more than the allowed gain error."""
+def decision_misses(table, half, strobes):
+    """Decisions at these CLKC rises whose side differs from the sign of top + 3 V1 + 12 V2 by more than the allowed gain error."""
     time = table["time"]
     ready = crossings(time, table["rdy"], half)
     misses = 0
-    for strobe in conversion_strobes(table, half, found):
+    for strobe in strobes:
         later = ready[ready > strobe]
         if not len(later):
             continue
@@ -280,10 +280,9 @@ def decision_misses(table, half, found):
     return misses
 
 
-def common_mode_offsets(table, half, found):
-    """Signed largest offset of the common mode of V1 and of V2 from that of the top plates, at each decision of a conversion."""
+def common_mode_offsets(table, strobes):
+    """Signed largest offset of the common mode of V1 and of V2 from that of the top plates, at these CLKC rises."""
     time = table["time"]
-    strobes = conversion_strobes(table, half, found)
     top = np.interp(strobes, time, table["topc"])
     worst = []
     for name in ("v1c", "v2c"):
@@ -309,7 +308,8 @@ def figures(table):
     busy = max(ready - start for start, ready, _, _ in found)
     settle = settling(table, found, lsb)
     b1, b2, v1, v2 = sharing(table, half, found, lsb)
-    v1_cm, v2_cm = common_mode_offsets(table, half, found)
+    strobes = conversion_strobes(table, half, found)
+    v1_cm, v2_cm = common_mode_offsets(table, strobes)
     return {
         "err_lsb":     function_error(table, found, lsb),
         "t_conv_ns":   (busy + settle) * 1e9,
@@ -322,7 +322,7 @@ def figures(table):
         "v2_cm_mv":    v2_cm * 1e3,
         "share_b1":    b1,
         "share_b2":    b2,
-        "dec_miss":    decision_misses(table, half, found),
+        "dec_miss":    decision_misses(table, half, strobes),
         "trk_gap_ns":  track_gap(table, half) * 1e9,
         "flags":       sum(flag for _, _, _, flag in found),
         "conversions": len(found),

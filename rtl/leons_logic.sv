@@ -77,9 +77,10 @@ module leons_logic (
     // VCM, so every pair sees its inputs at VCM as in a conversion, and then
     // rests with every tail at its working level. The integrators stay held
     // until the first CLK rise, since a release within the last decision left
-    // that decision's reset kick on C1 and C2. CEN with TRKT high tells the clock generator to run CLKC for
-    // them. From VDD the tails need five or six decisions. The first CLK rise
-    // ends the warm-up, so CLK must rise no sooner than the warm-up allows.
+    // that decision's reset kick on C1 and C2. CEN with TRKT high tells the
+    // clock generator to run CLKC for them. From VDD the tails need five or
+    // six decisions. The first CLK rise ends the warm-up, so CLK must rise no
+    // sooner than the warm-up allows.
     localparam logic [3:0] WARM_DECISIONS = 4'd10;
 
     logic [3:0] warm;

@@ -7,7 +7,7 @@ Each conversion is a dict that may set code, busy, settle, gap, residue,
 outp_wrong, flag, top_cm, v1_cm, v2_cm, v1_cm_idle and v2_cm_idle. The common
 modes are offsets: top_cm from VCM, v1_cm and v2_cm from the top plates' during
 the decisions, and the idle ones from VCM while the converter tracks. warm
-puts that many warm-up decisions before the first conversion, as in reset,
+puts that many warm-up decisions before the first conversion, as after reset,
 each against the sign of a residue of -50 mV and with the top plates' common
 mode 0.4 V above V1's and V2's. step is a constant differential step that
 each sharing leaves on V1 and V2, as a switch's charge injection would. Times
