@@ -1,4 +1,4 @@
-LEONS converter, start-up from V1, V2 and the comparator tails at 0 V after a short reset
+LEONS converter, start-up from the comparator tails at 0 V after a short reset, and V1 and V2 at 0 V at the second conversion
 * ------------------------------------------------------------------------------
 * startup.sp     converter limit case on transistors
 * ------------------------------------------------------------------------------
@@ -9,8 +9,8 @@ LEONS converter, start-up from V1, V2 and the comparator tails at 0 V after a sh
 .include $ROOT/benches/adc_bench.inc
 
 * Both integrators and the comparator's three tails start at 0 V, as after
-* power-up. The tails are self-biased by their refresh capacitors, and the
-* V1 and V2 pairs start far from their working point.
+* power-up. The tails are self-biased by their refresh capacitors, so the
+* warm-up decisions after the reset start from 0 V (row warm_up_tails).
 *
 * The tails carry their names in the extracted core (xcmp_t0), which the
 * benches simulate. signoff renames such nodes only for a core instance of the
@@ -18,6 +18,25 @@ LEONS converter, start-up from V1, V2 and the comparator tails at 0 V after a sh
 * (--schematic) stops on the missing nodes.
 .ic v(xadc.v1p)=0 v(xadc.v1n)=0 v(xadc.v2p)=0 v(xadc.v2n)=0
 .ic v(xadc.xcore.xcmp_t0)=0 v(xadc.xcore.xcmp_t1)=0 v(xadc.xcore.xcmp_t2)=0
+
+* The reset and the warm-up hold V1 and V2 at VCM until the first CLK rise, so
+* the integrators reach the loop from 0 V only after a disturbance. The bench
+* makes one: kit NMOS switches pull V1 and V2 to ground for 15 ns while the
+* input tracks after the first conversion, 350 ns after the first CLK rise,
+* which is past DRDY at every corner (at most 256 ns) and before the next CLK.
+* S1 and S2 are open then and no decision runs, so the second conversion
+* starts with both integrators near 0 V and no reset to help. A pull within
+* the first conversion's decisions would add an overload code to this case
+* (design failures, section 3.14).
+* w = 4 um gives about 0.5 kohm against 2.4 pF of C1, 2 ns a time constant.
+VPD     pd_drive     0 pwl(0 {vdd} {period+350n} {vdd} {period+350.2n} 0 {period+365n} 0 {period+365.2n} {vdd})
+RPD     pd_drive     pd_in 100
+XPD     pd_in    0 0 vdd_bench vdd_bench pd sky130_fd_sc_hd__inv_2
+XPD1P   xadc.v1p pd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPD1N   xadc.v1n pd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPD2P   xadc.v2p pd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPD2N   xadc.v2n pd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.save v(pd)
 
 .control
 set num_threads=1

@@ -14,8 +14,8 @@ once it converted. Each finding below is a case that failed on paper or in a
 run, with its severity, the fix taken and the test or run that covers it now.
 Cases DR1 to DR6 come from the first review, DR7 to DR10 from the second,
 DR11 to DR15 from the review of the first cut, DR16 and DR17 from the first
-runs on the extracted core, and DR18 to DR20 from the review of the warm-up
-that DR16 added. A cover marked pending is
+runs on the extracted core, DR18 to DR20 from the review of the warm-up that
+DR16 added, and DR21 from the start-up bench after it. A cover marked pending is
 listed in ``signoff/pending``.
 
 .. list-table::
@@ -218,6 +218,20 @@ listed in ``signoff/pending``.
        checks how many warm-up decisions ran.
      - moderate
      - The converter benches release RST_N 400 ns before the first CLK rise,
-       which the datasheet must state. The logic does not flag an early
-       first conversion yet.
-     - Open items early-clk and warm-up-check.
+       which the datasheet must state. The post script counts the CLKC rises
+       before the first sampling edge and those outside every conversion
+       after it. The logic does not flag an early first conversion yet.
+     - Rows warm_up (conv), warm_up_tails (startup, from tails at 0 V) and
+       idle_decisions (conv) at every corner, with two unit tests of the
+       post script; open item early-clk.
+   * - DR21
+     - The warm-up holds V1 and V2 at VCM until the first CLK rise, so after
+       the start-up bench's 20 ns reset the loop no longer starts from
+       V1 = V2 = 0 V, and the startup row of DR4 no longer tests the loop's
+       own recovery.
+     - moderate
+     - The start-up bench pulls V1 and V2 to ground through kit NMOS
+       switches for 15 ns while the input tracks after the first
+       conversion, and then opens them, so the second conversion starts
+       with both integrators near 0 V and no reset to help.
+     - Row startup at every corner (design failures, section 3.14).

@@ -404,9 +404,8 @@ first 4 conversions of conv the common modes of V1 and V2 then sit within
 ss_1v62_m20 and 0.68 and 0.54 mV at tt_1v80_27, and the codes are within 1.42
 LSB of their inputs; ``.ci/run`` was not repeated on this form. The start-up
 bench's 20 ns reset now ends in a warm-up that also returns V1 and V2 to VCM,
-so its row no longer starts the loop from V1 = V2 = 0 V; a start from there
-needs the integrators' hold to be left out of that bench, which is not done
-yet (open item startup-premise). The logic signals them
+so that bench now pulls them to ground itself (section 3.14). The logic
+signals the warm-up decisions
 with CEN while TRKT is high, which never happens in a conversion, and the clock
 generator lets CLKC run on it. The first CLK rise ends the warm-up. The
 converter benches release RST_N 400 ns before the first CLK rise. The post
@@ -458,6 +457,37 @@ comparator's gain ahead of the latch, or a lower tail level at ff_1v98_85 (a
 smaller refresh capacitor), each of which moves the comparator's noise, energy
 and timing at every corner, and is recorded here as the next step with the
 energy of section 3.12.
+
+3.14 Start from V1 = V2 = 0 V hidden by the warm-up, then mixed with an overload
+-------------------------------------------------------------------------------
+
+The warm-up of section 3.13 holds V1 and V2 at VCM until the first CLK rise, so
+the start-up bench's .ic of 0 V on both integrators was undone before the first
+conversion, and its row read 0 conversions at every corner without testing the
+loop's own recovery (design review, DR21).
+
+The bench now pulls V1 and V2 to ground through kit NMOS switches (w = 4 um,
+15 ns) and then opens them. Its first form pulled from the first CLK rise, when
+the hold lets go, which is also when the first conversion's decisions run.
+With the pairs of V1 and V2 near 0 V those decisions went wrong (codes 11 and
+0, 22 and 33 LSB off, at tt_1v80_27 and ff_1v98_85), and the residue they
+shared overloaded the loop on top of the 0 V state: the codes swung between 0
+and 63 for 18 conversions at tt_1v80_27, and the row read 22 at tt_1v80_27, 14
+at ff_1v98_85 and 7 at ss_1v62_m20 (``signoff sim`` of startup on the
+extracted core, one corner a run). A disturbance within a conversion's
+decisions is a case of its own, which no row holds yet; the row is about the
+integrators' state.
+
+Fix, kept: the switches pull while the input tracks after the first
+conversion, 350 ns after the first CLK rise, past DRDY at every corner (at most
+256 ns) and before the next CLK, with S1 and S2 open and no decision running.
+The second conversion then starts with the common modes of V1 and V2 within
+2.4 mV of 0 V and no differential state, and the codes are valid after 9
+conversions at tt_1v80_27, 13 at ss_1v62_m20 and 15 at ff_1v98_85 (the same
+runs). The codes in between are up to 20 LSB off at tt_1v80_27, 42 at
+ss_1v62_m20 and 35 at ff_1v98_85, since the pairs of V1 and V2, far from their
+working point, draw most of the preamplifier's current until sharing brings
+their common modes back.
 
 4. Clock generator and logic
 ============================

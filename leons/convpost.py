@@ -263,6 +263,21 @@ def conversion_strobes(table, half, found):
     return inside
 
 
+def warm_up(table, half, found):
+    """CLKC rises before the first sampling edge, and those after it outside any conversion.
+
+    After reset the logic runs a fixed count of warm-up decisions while the
+    input tracks and then rests until CLK rises, so the first count shows the
+    warm-up ran whole and the second that the comparator rested between
+    conversions.
+    """
+    strobes = crossings(table["time"], table["clkc"], half)
+    first = found[0][0]
+    warm = int(np.sum(strobes < first))
+    idle = sum(1 for edge in strobes[strobes > first] if not any(start < edge < done for start, done, _, _ in found))
+    return warm, idle
+
+
 def decision_misses(table, half, strobes):
     """Decisions at these CLKC rises whose side differs from the sign of top + 3 V1 + 12 V2 by more than the allowed gain error."""
     time = table["time"]
@@ -310,6 +325,7 @@ def figures(table):
     b1, b2, v1, v2 = sharing(table, half, found, lsb)
     strobes = conversion_strobes(table, half, found)
     v1_cm, v2_cm = common_mode_offsets(table, strobes)
+    warm, idle = warm_up(table, half, found)
     return {
         "err_lsb":     function_error(table, found, lsb),
         "t_conv_ns":   (busy + settle) * 1e9,
@@ -323,6 +339,8 @@ def figures(table):
         "share_b1":    b1,
         "share_b2":    b2,
         "dec_miss":    decision_misses(table, half, strobes),
+        "warm_dec":    warm,
+        "idle_dec":    idle,
         "trk_gap_ns":  track_gap(table, half) * 1e9,
         "flags":       sum(flag for _, _, _, flag in found),
         "conversions": len(found),
@@ -347,8 +365,11 @@ def limit_figures(table):
     deviation = code_deviation(table, found, lsb)
     valid = [not flag and error <= CODE_BOUND_LSB for (_, _, _, flag), error in zip(found, deviation)]
     invalid = [index for index, good in enumerate(valid) if not good]
+    warm, idle = warm_up(table, half, found)
     return {
         "startup_conv": invalid[-1] + 1 if invalid else 0,
+        "warm_dec":     warm,
+        "idle_dec":     idle,
         "code_dev_lsb": max(deviation),
         "flags":        sum(flag for _, _, _, flag in found),
         "conversions":  len(found),

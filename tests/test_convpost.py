@@ -101,6 +101,20 @@ def test_warm_up_decisions_are_not_judged(tmp_path):
     assert found["v2_cm_mv"] == pytest.approx(0, abs=1e-3)
 
 
+def test_warm_up_count(tmp_path):
+    found = figures(tmp_path, [{} for _ in range(COUNT)], warm=10)[0]
+    assert (found["warm_dec"], found["idle_dec"]) == (10, 0)
+    assert figures(tmp_path, [{} for _ in range(COUNT)])[0]["warm_dec"] == 0
+
+
+def test_decision_outside_a_conversion(tmp_path):
+    conversions = [{} for _ in range(COUNT)]
+    conversions[5]["idle"] = conversions[20]["idle"] = True
+    found = figures(tmp_path, conversions, warm=10)[0]
+    assert (found["warm_dec"], found["idle_dec"]) == (10, 2)
+    assert found["dec_miss"] == 0
+
+
 def test_flag_count(tmp_path):
     conversions = [{} for _ in range(COUNT)]
     conversions[3]["flag"] = conversions[9]["flag"] = True
@@ -201,7 +215,7 @@ def test_limit_command(tmp_path, capsys):
     path.write_bytes(conv_table.build([{} for _ in range(12)], raw=True))
     assert convpost.main(["--limit", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert set(printed) == {"startup_conv", "code_dev_lsb", "flags", "conversions"}
+    assert set(printed) == {"startup_conv", "warm_dec", "idle_dec", "code_dev_lsb", "flags", "conversions"}
     assert (tmp_path / "codes.csv").read_text().startswith("code\n")
 
 

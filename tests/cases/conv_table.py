@@ -4,7 +4,9 @@
 """Piecewise-linear waveforms of a converter run whose figures are known.
 
 Each conversion is a dict that may set code, busy, settle, gap, residue,
-outp_wrong, flag, top_cm, v1_cm, v2_cm, v1_cm_idle and v2_cm_idle. The common
+outp_wrong, flag, idle, top_cm, v1_cm, v2_cm, v1_cm_idle and v2_cm_idle. idle
+puts a CLKC rise after the conversion's DRDY, as a comparator that does not
+rest would give. The common
 modes are offsets: top_cm from VCM, v1_cm and v2_cm from the top plates' during
 the decisions, and the idle ones from VCM while the converter tracks. warm
 puts that many warm-up decisions before the first conversion, as after reset,
@@ -139,6 +141,9 @@ def build(conversions, vin_lsb=None, b1=0.75, b2=0.75, raw=False, warm=0, step=0
         waves["v2c"].step(ready, VCM + settings.get("v2_cm_idle", 0.0))
         waves["trkt"].step(ready, VDD)
         waves["trk"].step(ready, VDD)
+        if settings.get("idle"):
+            waves["clkc"].step(ready + 20e-9, VDD)
+            waves["clkc"].step(ready + 27e-9, 0.0)
         waves["topd"].ramp(ready + EDGE, waves["topd"].points[-1][1])
         waves["topd"].ramp(ready + settle, 0.0)
         for group in range(7):

@@ -80,8 +80,12 @@ added from the flow report, so it is kept open in the pending list.
 
 The comparator's tails are refreshed, not biased: each settles at its own level
 within about eight decisions, and the warm-up after RST_N rises sets them before
-the first conversion (Reset and wake-up, under Use). Start-up from 0 V on both
-integrators and on all three tails is the startup row.
+the first conversion (Reset and wake-up, under Use). The start-up bench starts
+all three tails from 0 V, and the warm_up_tails row counts the warm-up
+decisions from there. Since the reset and the warm-up return V1 and V2 to VCM,
+the bench pulls both integrators to ground with kit switches while the input
+tracks after the first conversion, and the startup row counts the conversions
+until the codes are valid from there (design failures, section 3.14).
 
 The decisions row, of the project's own, is missed on the extracted core and
 stands in the pending list. The extracted comparator trips a few millivolts of
