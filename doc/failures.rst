@@ -343,8 +343,10 @@ every decision (TENB 52 fF, RFB 36 fF, CLKB 33 fF, CLKD 31 fF, A or B 19 fF,
 VM 18 fF), about 0.8 pJ at 1.8 V. The rest of the difference was not broken
 down. The noise row leaves room for a smaller refresh capacitor (506 uV at
 ss_1v62_m20 is the highest figure on the extracted core), but the crossing at
-ff_1v62_85 read 597 uV on the schematic, so Cd was not cut. The energy stays
-on the pending list.
+ff_1v62_85 read 597 uV on the schematic, so Cd was not cut. The latch as redrawn
+in section 3.13 (tracks between VDD shields, RDY's NAND drawn twice) then raised the energy to 4.17 pJ and the
+decision time from 9.8 to 10.5 ns at tt_1v80_27 (``.ci/run`` on 1bbdcd2). The
+energy stays on the pending list.
 
 3.13 Wrong decisions after the reset and an offset of the extracted comparator
 ------------------------------------------------------------------------------
@@ -402,7 +404,9 @@ a conversion. The integrators stay held until the first CLK rise. Over the
 first 4 conversions of conv the common modes of V1 and V2 then sit within
 1.15 and 1.14 mV of the top plates' at ff_1v98_85, 1.28 and 1.60 mV at
 ss_1v62_m20 and 0.68 and 0.54 mV at tt_1v80_27, and the codes are within 1.42
-LSB of their inputs; ``.ci/run`` was not repeated on this form. The start-up
+LSB of their inputs. Over the 100 conversions of conv (``.ci/run`` on 1bbdcd2)
+they sit within 2.49 and 2.58 mV at ff_1v98_85, 1.42 and 1.41 mV at
+tt_1v80_27 and 1.71 and 1.82 mV at ss_1v62_m20, and both rows are met. The start-up
 bench's 20 ns reset now ends in a warm-up that also returns V1 and V2 to VCM,
 so that bench now pulls them to ground itself (section 3.14). The logic
 signals the warm-up decisions

@@ -47,33 +47,37 @@ are the rows that the extracted core misses, as listed in `signoff/pending`.
 | b1 | 0.72 to 0.78 | 0.7485 (ff_1v98_85), 0.7501 at most | met | extracted | integ |
 | b2 | 0.72 to 0.78 | 0.7511 (ff_1v98_85), 0.7495 at least | met | extracted | integ |
 | noise | at most 600 uV | 504.1 uV (ss_1v62_m20), a .noise estimate | met | extracted | cmp_noise |
-| conv_time | at most 400 ns | 276.5 ns (ss_1v62_m20) | met | extracted | conv |
+| conv_time | at most 400 ns | 276.1 ns (ss_1v62_m20) | met | extracted | conv |
 | power | at most 80 uW | 68.5 uW (tt_1v80_27), without the logic | met, logic open | extracted | conv |
 | function_tt | at most 0.5 LSB | 0.057 LSB (tt_1v80_27) | met | extracted | conv |
 | function | at most 0.5 LSB | 0.090 LSB (ff_1v98_85) | met | extracted | conv |
 | agree | at most 0.25 LSB | none | pending | model | model not built |
 | logic_bench, logic_reset | 0 | none | pending | | not built |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | pending | | not built |
-| share_b1 (own) | 0.72 to 0.78 | 0.7361 (tt_1v80_27), 0.7572 at most | met | extracted | conv |
-| share_b2 (own) | 0.72 to 0.78 | 0.7639 (ff_1v98_85), 0.7541 at least | met | extracted | conv |
-| decisions (own) | 0 misses | 20 (ff_1v98_85), 7 at ss_1v62_m20, 0 at tt_1v80_27 | pending | extracted | conv |
-| v1_cm, v2_cm (own) | -8 to 8 mV | -5.74 and -19.73 mV (ff_1v98_85) in the run below, missed by v2_cm; with the integrators held until the first CLK rise, 1.15 and -1.14 mV at ff_1v98_85 and -1.28 and -1.60 mV at ss_1v62_m20 over the first 4 conversions, CI not repeated | open | extracted | conv |
+| share_b1 (own) | 0.72 to 0.78 | 0.7567 (ff_1v98_85), 0.7472 at least | met | extracted | conv |
+| share_b2 (own) | 0.72 to 0.78 | 0.7661 (ff_1v98_85), 0.7541 at least | met | extracted | conv |
+| decisions (own) | 0 misses | 15 (ff_1v98_85), 7 at ss_1v62_m20, 0 at tt_1v80_27 | pending | extracted | conv |
+| v1_cm, v2_cm (own) | -8 to 8 mV | 2.49 and 2.58 mV (ff_1v98_85), -1.71 and -1.82 mV at ss_1v62_m20 | met | extracted | conv |
+| warm_up (own) | 10 CLKC rises | 10 (every corner) | met | extracted | conv |
+| warm_up_tails (own) | 10 CLKC rises | 10 (every corner), from all three tails at 0 V | met | extracted | startup |
+| idle_decisions (own) | 0 | 0 (every corner) | met | extracted | conv |
 | trk_gap (own) | at least 1 ns | 1.75 ns (ff_1v98_85) | met | extracted | conv |
 | force_timeout (own) | 10 to 30 ns | 12.3 to 29.4 ns (ff_1v98_85, ss_1v62_m20) | met | schematic | clkgen_force |
 | force_release (own) | at most 1 ns | 0.23 ns (ss_1v62_m20) | met | schematic | clkgen_force |
-| startup (own) | at most 20 conversions | 0 (every corner), but the warm-up now returns V1 and V2 to VCM before the first conversion (open item startup-premise) | met, premise open | extracted | startup |
+| startup (own) | at most 20 conversions | 15 (ff_1v98_85), 13 at ss_1v62_m20, 9 at tt_1v80_27, with V1 = V2 = 0 V at the second conversion | met | extracted | startup |
 | meta_complete (own) | at least 3 | 3 (every corner) | met | extracted | metastability |
 | meta_flag (own) | at least 1 | 0 | pending | extracted | metastability |
 | duty10_flags, duty90_flags (own) | 0 | 0 (every corner) | met | extracted | duty10, duty90 |
-| duty10_codes, duty90_codes (own) | at most 3.5 LSB | 2.42 LSB (ff_1v98_85), 1.42 LSB at ss_1v62_m20, 0.91 LSB at tt_1v80_27 | met | extracted | duty10, duty90 |
+| duty10_codes, duty90_codes (own) | at most 3.5 LSB | 1.56 LSB (tt_1v80_27), 1.42 LSB at ff_1v98_85 and ss_1v62_m20 | met | extracted | duty10, duty90 |
 
-The comparator spends 3.98 pJ a decision at tt_1v80_27 on the extracted core
-(``cmp_noise.e_pj``; 2.49 pJ at ss_1v62_m20 and 5.78 pJ at ff_1v98_85), against
-the architecture's budget of 2.5 pJ, and 2.73 pJ on the schematic core. The
-wiring of its logic nodes adds about 0.8 pJ (design failures, section 3.12),
-and the miss is listed as comparator-energy. A decision takes 9.8 ns from CLKC
-at tt_1v80_27, 14.6 ns at ss_1v62_m20 and 7.7 ns at ff_1v98_85
-(``cmp_noise.tdec_ns``).
+The comparator spends 4.17 pJ a decision at tt_1v80_27 on the extracted core
+(``cmp_noise.e_pj``; 2.63 pJ at ss_1v62_m20 and 6.07 pJ at ff_1v98_85), against
+the architecture's budget of 2.5 pJ; the schematic core spent 2.73 pJ at
+tt_1v80_27 in its own cmp_noise run. The wiring of its logic nodes adds about
+0.8 pJ, and the latch as redrawn (tracks between VDD shields, RDY's NAND drawn
+twice) 0.19 pJ more (design failures, section 3.12). The miss is listed as
+comparator-energy. A decision takes 10.5 ns from CLKC at tt_1v80_27, 15.5 ns at
+ss_1v62_m20 and 8.2 ns at ff_1v98_85 (``cmp_noise.tdec_ns``).
 
 The power row passes on its figure, but the logic's own power is still to be
 added from the flow report, so it is kept open in the pending list.
@@ -138,14 +142,17 @@ run of `.ci/run` below: with the refresh unit left out g2 read 11.11 to 11.36
 
 ### Run times
 
-`.ci/run` on a clean clone of 7cdd7f6, with an empty HOME, took 4,125 s on
-this machine with nothing else running, and gave the figures above.
-`signoff/core.toml` ended in SIGNOFF PASS. `signoff/leons.toml` ended in SIGNOFF
-FAIL on one row, v2_cm at ff_1v98_85 (-19.7 mV). The commit after that run holds
-the integrators at VCM until the first CLK rise, which mends it in short runs
-(design failures, section 3.13), and `.ci/run` was not repeated on it. The
-three conv runs, one a corner, set CI's time: they start 5 minutes in and take
-about 60 minutes. This exceeds the 30 minutes that the specification aims at
+`.ci/run` on a clean clone of 1bbdcd2, with an empty HOME, took 4,708 s on
+this machine with no other run of this project alongside, exited 0 and gave
+the figures above.
+`signoff/core.toml` ended in SIGNOFF PASS, with core_gain2 from 11.963 to
+12.441 and both planted faults caught (refresh_unit_missing at 11.11 to 11.36,
+rf0_strap at 10.81 to 11.21, 9 of 9 values outside the row each).
+`signoff/leons.toml` ended in SIGNOFF OPEN: 25 of its 35 rows met, and the 10
+missed or not measured all on the pending list (sndr, sfdr, agree, the logic
+and flow rows, decisions and meta_flag). The
+three conv runs, one a corner, set CI's time: they started 5 minutes in and
+took 72 to 73 minutes (the run on 7cdd7f6 took about 60). This exceeds the 30 minutes that the specification aims at
 for CI.
 
 Each bench runs on one ngspice thread. Since the machine is shared, the conv
