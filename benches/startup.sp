@@ -28,7 +28,8 @@ LEONS converter, start-up from the comparator tails at 0 V after a short reset, 
 * starts with both integrators near 0 V and no reset to help. A pull within
 * the first conversion's decisions would add an overload code to this case
 * (design failures, section 3.14).
-* w = 4 um gives about 0.5 kohm against 2.4 pF of C1, 2 ns a time constant.
+* w = 4 um against 2.4 pF of C1 leaves V1 and V2 within 2.4 mV of 0 V at every
+* corner (design failures, section 3.14).
 VPD     pd_drive     0 pwl(0 {vdd} {period+350n} {vdd} {period+350.2n} 0 {period+365n} 0 {period+365.2n} {vdd})
 RPD     pd_drive     pd_in 100
 XPD     pd_in    0 0 vdd_bench vdd_bench pd sky130_fd_sc_hd__inv_2
