@@ -26,8 +26,7 @@ LEONS converter, start-up from the comparator tails at 0 V after a short reset, 
 * which is past DRDY at every corner (at most 256 ns) and before the next CLK.
 * S1 and S2 are open then and no decision runs, so the second conversion
 * starts with both integrators near 0 V and no reset to help. A pull within
-* the first conversion's decisions would add an overload code to this case
-* (design failures, section 3.14).
+* the first conversion's decisions would add an overload code to this case.
 * w = 4 um against 2.4 pF of C1 leaves V1 and V2 within 2.4 mV of 0 V at every
 * corner (design failures, section 3.14).
 VPD     pd_drive     0 pwl(0 {vdd} {period+350n} {vdd} {period+350.2n} 0 {period+365n} 0 {period+365.2n} {vdd})

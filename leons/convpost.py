@@ -250,20 +250,25 @@ def sharing(table, half, found, lsb):
     return fitted_zero(*first.T), shared_zero(*rows.T), first[:, 1], rows[:, 1]
 
 
-def conversion_strobes(table, half, found):
-    """CLKC rises from each conversion's sampling edge to its DRDY rise.
+def clkc_rises(table, half, found):
+    """Every CLKC rise, and whether it lies between a conversion's sampling edge and its DRDY rise."""
+    rises = crossings(table["time"], table["clkc"], half)
+    inside = np.array([any(start < edge < done for start, done, _, _ in found) for edge in rises], dtype=bool)
+    return rises, inside
+
+
+def conversion_strobes(rises, inside):
+    """The CLKC rises of conversions.
 
     The warm-up decisions after reset set only the comparator's tails, so they
     belong to no conversion.
     """
-    strobes = crossings(table["time"], table["clkc"], half)
-    inside = np.array([edge for start, done, _, _ in found for edge in strobes if start < edge < done])
-    if not len(inside):
+    if not inside.any():
         raise ConvError("CLKC never rises within a conversion, so its decisions can't be judged")
-    return inside
+    return rises[inside]
 
 
-def warm_up(table, half, found):
+def warm_up(rises, inside, first):
     """CLKC rises before the first sampling edge, and those after it outside any conversion.
 
     After reset the logic runs a fixed count of warm-up decisions while the
@@ -271,11 +276,7 @@ def warm_up(table, half, found):
     warm-up ran whole and the second that the comparator rested between
     conversions.
     """
-    strobes = crossings(table["time"], table["clkc"], half)
-    first = found[0][0]
-    warm = int(np.sum(strobes < first))
-    idle = sum(1 for edge in strobes[strobes > first] if not any(start < edge < done for start, done, _, _ in found))
-    return warm, idle
+    return int(np.sum(rises < first)), int(np.sum(~inside & (rises > first)))
 
 
 def decision_misses(table, half, strobes):
@@ -323,9 +324,10 @@ def figures(table):
     busy = max(ready - start for start, ready, _, _ in found)
     settle = settling(table, found, lsb)
     b1, b2, v1, v2 = sharing(table, half, found, lsb)
-    strobes = conversion_strobes(table, half, found)
+    rises, inside = clkc_rises(table, half, found)
+    strobes = conversion_strobes(rises, inside)
     v1_cm, v2_cm = common_mode_offsets(table, strobes)
-    warm, idle = warm_up(table, half, found)
+    warm, idle = warm_up(rises, inside, found[0][0])
     return {
         "err_lsb":     function_error(table, found, lsb),
         "t_conv_ns":   (busy + settle) * 1e9,
@@ -365,7 +367,7 @@ def limit_figures(table):
     deviation = code_deviation(table, found, lsb)
     valid = [not flag and error <= CODE_BOUND_LSB for (_, _, _, flag), error in zip(found, deviation)]
     invalid = [index for index, good in enumerate(valid) if not good]
-    warm, idle = warm_up(table, half, found)
+    warm, idle = warm_up(*clkc_rises(table, half, found), found[0][0])
     return {
         "startup_conv": invalid[-1] + 1 if invalid else 0,
         "warm_dec":     warm,
