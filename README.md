@@ -196,6 +196,14 @@ list in `signoff/pending`.
 The Python packages are numpy and pytest, which `.ci/run` installs, and
 matplotlib for the plot tool.
 
+### Input range
+
+The full scale is 1.2 Vpp differential about VCM, so each input stays within
+0.6 V to 1.2 V. An input beyond full scale overloads the noise-shaping loop.
+Once the input has returned, codes can be wrong with FLAG low for several
+conversions, so keep the input within full scale, or pulse RST_N after an
+overload (open item overload).
+
 ### Reset and wake-up
 
 RST_N low resets the logic, opens S1 and S2 and returns V1 and V2 to VCM; the
