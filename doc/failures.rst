@@ -493,6 +493,59 @@ ss_1v62_m20 and 35 at ff_1v98_85, since the pairs of V1 and V2, far from their
 working point, draw most of the preamplifier's current until sharing brings
 their common modes back.
 
+3.15 Noise row judged on the preamplifier alone
+-----------------------------------------------
+
+cmp_noise froze the preamplifier alone, so the row's 504 uV left out every
+stage after it. The residue pair is one unit of the preamplifier's sixteen,
+so the residue reaches DP - DN with a gain of 0.07 to 0.5, and the reset noise
+of DP and DN, the middle stage, the reset noise of IP and IN and the latch's
+input pair count at their own size divided by that gain. The bench now
+estimates each of them at its own operating point, with each core clocked by
+its own clock generator and its top plates on 1.1 pF, and the comparator as
+it stood missed the row at every corner (``signoff sim`` cmp_noise, extracted
+core, figures in uV at the residue input):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Total
+     - Preamplifier
+     - DP, DN reset
+     - Middle stage
+     - IP, IN reset
+     - Latch
+     - Gain to DP - DN, to IP - IN
+   * - tt_1v80_27
+     - 1134
+     - 447
+     - 187
+     - 854
+     - 403
+     - 400
+     - 0.504, 1.44
+   * - ss_1v62_m20
+     - 1237
+     - 494
+     - 221
+     - 925
+     - 442
+     - 433
+     - 0.375, 1.20
+   * - ff_1v98_85
+     - 10356
+     - 493
+     - 1601
+     - 7909
+     - 4643
+     - 4510
+     - 0.068, 0.137
+
+At ff_1v98_85 DP and DN run up to the tails before the middle stage is
+enabled, and their difference collapses. The row was never met as the
+specification defines it, so its attempts are counted from one.
+
 4. Clock generator and logic
 ============================
 

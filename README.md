@@ -46,7 +46,7 @@ are the rows that the extracted core misses, as listed in `signoff/pending`.
 | core_gain2 | 11.4 to 12.6 | 12.441 (ss_1v62_m20, sample 1 of 3), 11.963 at least | met | extracted | cmp_gain, signoff/core.toml |
 | b1 | 0.72 to 0.78 | 0.7485 (ff_1v98_85), 0.7501 at most | met | extracted | integ |
 | b2 | 0.72 to 0.78 | 0.7511 (ff_1v98_85), 0.7495 at least | met | extracted | integ |
-| noise | at most 600 uV | 504.1 uV (ss_1v62_m20), a .noise estimate | met | extracted | cmp_noise |
+| noise | at most 600 uV | 10356 uV (ff_1v98_85), 1237 uV at ss_1v62_m20, 1134 uV at tt_1v80_27, a .noise estimate of every stage | pending | extracted | cmp_noise, `signoff sim` |
 | conv_time | at most 400 ns | 276.1 ns (ss_1v62_m20) | met | extracted | conv |
 | power | at most 80 uW | 68.5 uW (tt_1v80_27), without the logic | met, logic open | extracted | conv |
 | function_tt | at most 0.5 LSB | 0.057 LSB (tt_1v80_27) | met | extracted | conv |
