@@ -51,11 +51,13 @@ r2n s2n v2n 1meg
 * ------------------------------------------------------------------------------
 * Controls from kit cells
 * ------------------------------------------------------------------------------
-* S1, S2, RST and FORCE low. CLKC rises every 25 ns from about 2.3 ns and
-* stays high for 20 ns, since the extracted core decides in 14.5 ns at
+* S1, S2, RST and FORCE low. CLKC rises every 35 ns from about 2.3 ns and
+* stays high for 30 ns, since the extracted core decides in 25 ns at
 * ss_1v62_m20, and low for under 5 ns, as between a conversion's decisions.
+.param tper=35n
+.csparam tper={tper}
 xlo  vdrv 0 0 vdrv vdrv lo sky130_fd_sc_hd__inv_2
-vclk ck 0 pulse({vdd} 0 2n 0.2n 0.2n 20n 25n)
+vclk ck 0 pulse({vdd} 0 2n 0.2n 0.2n {tper-5n} {tper})
 rclk ck ckr 1k
 xclk ckr 0 0 vdrv vdrv clkc sky130_fd_sc_hd__inv_2
 
@@ -88,23 +90,26 @@ destroy all
 * ------------------------------------------------------------------------------
 * Settled tails
 * ------------------------------------------------------------------------------
-tran 20p 301n
-meas tran w0 find v(xdut.xcmp.t0) at=301n
-meas tran w1 find v(xdut.xcmp.t1) at=301n
-meas tran w2 find v(xdut.xcmp.t2) at=301n
+let settled = 12*tper + 1n
+set tsettled = $&settled
+tran 20p $tsettled
+meas tran w0 find v(xdut.xcmp.t0) at=$tsettled
+meas tran w1 find v(xdut.xcmp.t1) at=$tsettled
+meas tran w2 find v(xdut.xcmp.t2) at=$tsettled
 print w0 w1 w2
 
 * Each bisection step ends 6 ns after RDY of the last settled decision, counted
-* from the first CLKC rise, and at 22 ns at most. A step near the trip point
-* resolves a smaller input than these decisions and regenerates longer: with
-* 4 ns, one step in 57 at ss_1v62_m20 had RDY still rising at the read. RDY is
-* checked at the end of every step.
+* from the first CLKC rise, and 2.5 ns before CLKC falls at the latest. A step
+* near the trip point resolves a smaller input than these decisions and
+* regenerates longer: with 4 ns, one step in 57 at ss_1v62_m20 had RDY still
+* rising at the read. RDY is checked at the end of every step.
 meas tran tck1 when v(clkc)=$vh rise=1
 meas tran tck when v(clkc)=$vh rise=12
 meas tran trd when v(rdy)=$vh rise=12
 let tend = tck1 + trd - tck + 6n
-if tend > 22n
-  let tend = 22n
+let tlast = tper - 2.5n
+if tend > tlast
+  let tend = tlast
 end
 let tread = tend - 0.5n
 set tstop = $&tend

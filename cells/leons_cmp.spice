@@ -68,13 +68,17 @@ XCD0 VSS RF0 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2  l=2.5 ad=2.09 as=2.09 pd=14.
 XCD1 VSS RF1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2  l=2.5 ad=2.09 as=2.09 pd=14.98 ps=14.98 mult=3 m=3
 XCD2 VSS RF2 VSS VSS sky130_fd_pr__nfet_01v8 w=7.24 l=2.5 ad=2.1  as=2.1  pd=15.06 ps=15.06 mult=12 m=12
 
-* tail enable, TEN = CLKC and not RDY
-* The tail opens as soon as RDY rises, so that it stops drawing charge once
-* the latch has decided.
+* tail enable, TEN = CLKC and not DL4
+* The tails open as soon as the middle stage is enabled, so that the
+* preamplifier stops drawing charge once the middle stage takes over. DL4
+* rises before RDY in every decision, a forced one included, so the gate has
+* no RDY input. That input and its wiring cost 0.08 pJ a decision on the
+* extracted core (cmp_noise at tt_1v80_27). XT4 takes the sizes of the
+* removed RDY input.
 XT1N TEN  CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2N TEN  RDY  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4N TEN  DL4  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1P TS   CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2P TEN  RDY  TS  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4P TEN  DL4  TS  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT3N TENB TEN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT3P TENB TEN  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -89,18 +93,46 @@ XF2P RFB  CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * ------------------------------------------------------------------------------
 * Latch timing
 * ------------------------------------------------------------------------------
-* The middle stage is enabled a fixed delay after CLKC rises. A long NMOS
-* discharges a MIM load and a wide PMOS recharges it at once, so only the rising
-* edge of DL4 is delayed, and the cell is ready again within a nanosecond,
-* because CLKC stays low for under 5 ns between the decisions of a conversion.
+* The middle stage is enabled a fixed delay after CLKC rises, or earlier by
+* the level trigger below. A long NMOS discharges a MIM load and a wide PMOS
+* recharges it at once, so only the rising edge of DL4 is delayed, and the cell
+* is ready again within a nanosecond, because CLKC stays low for under 5 ns
+* between the decisions of a conversion.
 * The MIM sets the delay, so the few femtofarads of wiring that a drawn
 * inverter chain gains do not move it. The restoring inverter has long channels
 * to limit its crowbar current on the slow ramp.
 XDN DN1 CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDP DN1 CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDC DN1 VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-XDRN DL4 DN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDRP DL4 DN1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XDRN DL4 DN1 DLM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDRP DL4 DN1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=1    ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* level trigger, LV falls once DP and DN both pass an NMOS threshold
+* DL4 then rises at once, so the enable follows whichever comes first, the
+* fixed delay or the preamplifier's outputs. At ff_1v98_85 DP and DN reached
+* the tails' level before the fixed delay, and the gain to the middle stage
+* fell to 0.07 there. LV is precharged through the whole reset, so its PMOS is
+* of minimum size.
+XLVP LV  CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* The 2/0.15 stack adds about 2 fF to the 0.5 pF loads and still pulls LV down
+* within the preamplifier's window at ff_1v98_85. One gate of a stack sits on
+* the drain side and loads its output more, so the stack is drawn twice at
+* half width, DP over DN and DN over DP. XLVE, as wide as the stack, cuts it
+* off once the middle stage is enabled, because the outputs pass the threshold
+* after the fixed delay as well, and discharging LV then cost 0.02 pJ a
+* decision (cmp_noise at tt_1v80_27, extracted).
+XLV1 LV  DP   LV1 VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLV2 LV1 DN   LVG VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLV3 LV  DN   LV2 VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLV4 LV2 DP   LVG VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLVE LVG ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* XDRL cuts the restoring NMOS off while XDRQ pulls DL4 up. XDRL is twice
+* XDRN's width at minimum length, so that the fixed delay stays as it was, and
+* XDRQ at minimum length raises DL4 far faster than the long restoring PMOS.
+XDRL DLM LV   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDRQ DL4 LV   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * enable, low while CLKD and its delayed copy are both high
 XE1N ENB CLKD E1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -112,19 +144,37 @@ XE2P ENB DL4  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 * Middle stage
 * ------------------------------------------------------------------------------
 * The side whose preamplifier output has risen less turns its PMOS on harder.
-* Its inputs are long for matching, because the preamplifier's gain is only
-* 2 to 10 and a 4/0.35 pair gave 20 to 80 mV of offset at ss_1v62_m20.
-XMH VM ENB VDD VDD sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIP IP DP  VM  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN IN DN  VM  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRP IP CLKB VSS VSS sky130_fd_pr__nfet_01v8    w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRN IN CLKB VSS VSS sky130_fd_pr__nfet_01v8    w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The residue reaches DP - DN with a gain of only 0.4 to 0.5, so this stage's
+* noise counts at twice its size or more. The pair is wide and short, so that
+* it stays in weak inversion at the current that the tail lets through, and
+* its area keeps the offset below that of the 4/0.35 pair that gave 20 to
+* 80 mV at ss_1v62_m20.
+XIP IP  DP   VM  VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XIN IN  DN   VM  VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XRP IP  CLKB VSS VSS sky130_fd_pr__nfet_01v8    w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRN IN  CLKB VSS VSS sky130_fd_pr__nfet_01v8    w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* tail, limited while enabled and off once RDY rises
+* The long 2/0.5 device sets the stage's current, and the short switch on RDY,
+* twice its width, stops it once the latch has decided.
+XMH VM  ENB  VMS VDD sky130_fd_pr__pfet_01v8    w=2  l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMR VMS RDY  VDD VDD sky130_fd_pr__pfet_01v8    w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* integrating capacitors, 4.25 um x 4.25 um
+* They set the charge that the stage integrates before the latch takes over,
+* and with it the stage's noise and the kT/C of its reset. The tail's current
+* was doubled with them, so that the stage's window stays as it was.
+XCIP IP VSS sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25
+XCIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25
 
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
-XL1 X IP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2 Y IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The input pair is 12/0.5 for its own noise and offset, which reach the
+* residue input divided by a gain of 1.3 (ff_1v98_85) to 2.6 only. Its gates
+* also add to IP's and IN's capacitance.
+XL1 X IP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XL2 Y IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XL3 A B X   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL4 B A Y   VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL5 A B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

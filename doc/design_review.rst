@@ -15,7 +15,8 @@ run, with its severity, the fix taken and the test or run that covers it now.
 Cases DR1 to DR6 come from the first review, DR7 to DR10 from the second,
 DR11 to DR15 from the review of the first cut, DR16 and DR17 from the first
 runs on the extracted core, DR18 to DR20 from the review of the warm-up that
-DR16 added, and DR21 from the start-up bench after it. A cover marked pending is
+DR16 added, DR21 from the start-up bench after it, and DR22 from the review of
+the corners-and-core stage. A cover marked pending is
 listed in ``signoff/pending``.
 
 .. list-table::
@@ -235,3 +236,10 @@ listed in ``signoff/pending``.
        conversion, and then opens them, so the second conversion starts
        with both integrators near 0 V and no reset to help.
      - Row startup at every corner (design failures, section 3.14).
+   * - DR22
+     - The noise row counted the preamplifier alone, while later stages reach
+       the residue through a gain of 0.07 to 0.5.
+     - serious
+     - Every stage and both resets in cmp_noise, a quieter middle stage and
+       an earlier enable.
+     - Row noise, pending at ff_1v98_85 (design failures, section 3.15).

@@ -544,7 +544,84 @@ core, figures in uV at the residue input):
 
 At ff_1v98_85 DP and DN run up to the tails before the middle stage is
 enabled, and their difference collapses. The row was never met as the
-specification defines it, so its attempts are counted from one.
+specification defines it, so its attempts are counted from one. Attempt 1 was
+measured on a cmp_noise that left out both resets and was never drawn, and
+attempts 2 and 3 on the bench as it is now.
+
+- Attempt 1, the middle stage sized for noise, with its devices edited in
+  place in the extracted netlist: pair 32/0.35 in weak inversion behind a
+  limited tail (1/0.5) that a PMOS gated by RDY cuts, 4 um MIMs on IP and
+  IN, and a latch pair of 8/0.5. Without the resets it gave 558 uV at
+  tt_1v80_27 and 654 uV at ss_1v62_m20, but 11,770 uV at ff_1v98_85, where
+  the preamplifier still ran into its tails.
+- Attempt 2, drawn: attempt 1 with 3 um MIMs and a level trigger, so that the
+  middle stage is enabled once DP and DN both pass an NMOS threshold if that
+  comes before the fixed delay, and the preamplifier's tails open at the
+  enable, so that DP - DN holds. It gave 574 uV at tt_1v80_27, 613 uV at
+  ss_1v62_m20 and 938 uV at ff_1v98_85 at 4.23 pJ a decision.
+- Attempt 3, kept: the middle stage's pair 48/0.35 with its tail and RDY
+  switch doubled (2/0.5, 4/0.15), 4.25 um MIMs on IP and IN, so that the
+  window stays as it was, and a latch pair of 12/0.5. It costs 0.21 pJ a
+  decision more than attempt 2.
+
+The kept comparator gives, in uV at the residue input (``signoff sim``
+cmp_noise, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Total
+     - Preamplifier
+     - DP, DN reset
+     - Middle stage
+     - IP, IN reset
+     - Latch
+     - Gain to DP - DN, to IP - IN
+     - Energy (pJ)
+   * - tt_1v80_27
+     - 547
+     - 428
+     - 171
+     - 238
+     - 103
+     - 140
+     - 0.532, 2.64
+     - 4.44
+   * - ss_1v62_m20
+     - 588
+     - 469
+     - 196
+     - 238
+     - 95
+     - 149
+     - 0.411, 2.53
+     - 2.89
+   * - ff_1v98_85
+     - 826
+     - 521
+     - 275
+     - 435
+     - 236
+     - 301
+     - 0.382, 1.30
+     - 5.80
+
+The row is met at tt_1v80_27 and ss_1v62_m20 and missed at ff_1v98_85, where
+the preamplifier and the reset of DP and DN alone give 589 uV. No stage after
+the preamplifier can then meet the row there. The gain to DP - DN is about
+the pairs' gm/ID times the rise of DP and DN over 16. The rise is bounded by
+the pairs' sources, about 1.2 V at ff_1v98_85, and the refreshed tails settle
+a fixed charge below VDD, so at 1.98 V the LVT pairs start each decision in
+moderate inversion, with a gm/ID near 6 against 12 at tt_1v80_27. Raising the
+gain at ff_1v98_85 needs the tails held nearer the pairs' threshold there,
+which the refresh from VDD cannot give, and a larger load on DP and DN costs
+energy that the power row does not leave. The reset of DP and DN is referred
+through the gain from the residue, which holds only while DP - DN does not
+compress near the tails, so the figure at ff_1v98_85 leans high. The loop
+shapes comparator noise by its NTF, whose in-band gain is about 1/16, so
+826 uV adds about 9 uV in the band against the 78 uV of every source in the
+architecture's noise budget.
 
 4. Clock generator and logic
 ============================

@@ -119,8 +119,10 @@ proc connect_strips {dev x y side outer_lane inner_lane} {
         for {set k $parity} {$k <= $nf} {incr k 2} {
             via1 [expr {$x + $side * [strip $dev $k]}] $yb
         }
-        if {$parity == 0} { set far [expr {$nf - $nf % 2}] } else { set far 1 }
-        hline m2 [expr {$x + $side * [strip $dev $far]}] $lane $yb 0.4
+        if {$parity == 0} { set far [expr {$nf - $nf % 2}] } else { set far [expr {$nf - 1 + $nf % 2}] }
+        set near [expr {$x + $side * [strip $dev $parity]}]
+        set far [expr {$x + $side * [strip $dev $far]}]
+        hline m2 [expr {min($near, $far, $lane)}] [expr {max($near, $far, $lane)}] $yb 0.4
         via2 $lane $yb
     }
     return [list [expr {$y + 0.75}] [expr {$y - 0.75}]]
@@ -158,8 +160,10 @@ proc connect_gate {dev x y top} {
 # A column is a pair of {model w l nf left right gate}, "-" for an empty place,
 # or "slot" and a width kept free for other devices. A spec that ends in "flip"
 # draws its column as a mirror image, with left and right exchanged. Nets that
-# share a row of tracks must not overlap, and a row of VDD is a shield across
-# the strip, returned in shields for the supply columns to join.
+# share a row of tracks must not overlap, which is checked, and a row of VDD is
+# a shield across the strip, returned in shields for the supply columns to join.
+# A PMOS whose gate track lies below that of the NMOS in its column runs its
+# stub alongside the NMOS one, 0.15 um apart.
 proc logic_strip {cell x0 base columns tracks} {
     foreach spec $columns {
         if {[llength $spec] > 1} { device {*}[lrange $spec 0 3] }
@@ -254,6 +258,17 @@ proc logic_strip {cell x0 base columns tracks} {
         dict set strip from $net $from
         dict set strip to $net $to
         hline m1 $from $to [dict get $strip track $net] 0.3
+    }
+    foreach row $tracks {
+        set nets [lsearch -all -inline -not -exact $row VDD]
+        foreach a $nets {
+            foreach b $nets {
+                if {$a ne $b && [dict get $strip from $a] < [dict get $strip from $b] &&
+                    [dict get $strip to $a] + 0.3 > [dict get $strip from $b]} {
+                    error "tracks $a and $b overlap in row {$row}"
+                }
+            }
+        }
     }
     if {[dict exists $strip shields]} {
         foreach y [dict get $strip shields] { hline m1 $x0 $x $y 0.3 }
@@ -607,57 +622,84 @@ foreach net {V1P V1N V2P V2N} {
 foreach {name layer x y} $int_ports { pin $name $layer $x $y }
 
 # ------------------------------------------------------------------------------
-# Comparator logic: clock buffers, latch timing, middle stage, latch, tail control
+# Comparator logic
 # ------------------------------------------------------------------------------
+# The latch and the middle stage sit between the slots of the middle stage's
+# capacitors, and the reset switches of DP and DN close both ends, so that the
+# two sides see the same neighbours. The clock buffers, the middle stage's
+# tail, the delay, the enable, the level trigger and the tail control follow on
+# the right in the order that keeps ENB, DL4 and LV short. No clock buffer may
+# stand next to the DP end: there its CLKB lanes gave DP 0.7 fF more of CLKB
+# than DN. A spacer at the right end keeps the CLKB and RFB wiring of the last
+# column off the DN vertical.
+#
+# Rows 8 to 14 carry the latch's tracks between VDD shields, and further right
+# the level trigger, DL4, the middle stage's tail and ENB, which mostly join
+# PMOS devices. CLKB and CLKD switch in opposite directions, so a VDD shield
+# runs between them: as neighbours they shared 9.3 fF.
 set delay_size 4.6
 set delay_slot 7.0
+set mid_cap_size 4.25
+set mid_cap_slot [expr {$mid_cap_size + 1.6}]
 set cmp_logic [subst {
-    {nfet_01v8     0.64 0.15 1 VSS  CLKB CLKC}       {pfet_01v8     1.28 0.15 1 VDD  CLKB CLKC}
-    {nfet_01v8     1    0.15 1 VSS  CLKD CLKB}       {pfet_01v8     2    0.15 1 VDD  CLKD CLKB}
-    {nfet_01v8     0.42 4    1 VSS  DN1  CLKD}       {pfet_01v8     1    0.15 1 VDD  DN1  CLKD}
-    slot                                             $delay_slot
-    {nfet_01v8     0.42 1    1 VSS  DL4  DN1}        {pfet_01v8     1.5  1    1 VDD  DL4  DN1}
-    {nfet_01v8     0.84 0.15 1 VSS  E1   DL4}        {pfet_01v8     0.84 0.15 1 VDD  ENB  CLKD}
-    {nfet_01v8     0.84 0.15 1 E1   ENB  CLKD}       {pfet_01v8     0.84 0.15 1 VDD  ENB  DL4}
-    {nfet_01v8     1    0.15 1 VSS  DP   CLKB}       {pfet_01v8     4    0.15 1 VDD  VM   ENB}
-    {nfet_01v8     1    0.15 1 VSS  IP   CLKB}       {pfet_01v8_lvt 4    0.7  2 VM   IP   DP}
+    {nfet_01v8     1    0.15 1 VSS  DP   CLKB}       -
+    slot                                             $mid_cap_slot
+    {nfet_01v8     1    0.15 1 VSS  IP   CLKB}       {pfet_01v8_lvt 4    0.35 12 VM   IP   DP}
     {nfet_01v8     0.5  0.15 1 R1   RDY  A}          {pfet_01v8     0.42 0.15 1 VDD  RDY  A}
     {nfet_01v8     0.5  0.15 1 VSS  R2   A}          -
     {nfet_01v8     0.64 0.15 1 VSS  OUTP A}          {pfet_01v8     1.28 0.15 1 VDD  OUTP A}
     {nfet_01v8     0.42 0.15 1 VSS  A    FORCE}      {pfet_01v8     0.5  0.15 1 VDD  A    CLKD}
-    {nfet_01v8     4    0.5  1 VSS  X    IP}         {pfet_01v8     0.5  0.15 1 VDD  X    CLKD}
+    {nfet_01v8     4    0.5  3 VSS  X    IP}         {pfet_01v8     0.5  0.15 1 VDD  X    CLKD}
     {nfet_01v8     2    0.15 1 X    A    B}          {pfet_01v8     2    0.15 1 VDD  A    B}
     {nfet_01v8     2    0.15 1 Y    B    A    flip}  {pfet_01v8     2    0.15 1 VDD  B    A    flip}
-    {nfet_01v8     4    0.5  1 VSS  Y    IN   flip}  {pfet_01v8     0.5  0.15 1 VDD  Y    CLKD flip}
+    {nfet_01v8     4    0.5  3 VSS  Y    IN   flip}  {pfet_01v8     0.5  0.15 1 VDD  Y    CLKD flip}
     {nfet_01v8     0.42 0.15 1 VSS  B    VSS  flip}  {pfet_01v8     0.5  0.15 1 VDD  B    CLKD flip}
     {nfet_01v8     0.64 0.15 1 VSS  OUTN B    flip}  {pfet_01v8     1.28 0.15 1 VDD  OUTN B    flip}
     {nfet_01v8     0.5  0.15 1 VSS  R1   B    flip}  -
     {nfet_01v8     0.5  0.15 1 R2   RDY  B    flip}  {pfet_01v8     0.42 0.15 1 VDD  RDY  B    flip}
-    {nfet_01v8     1    0.15 1 VSS  IN   CLKB flip}  {pfet_01v8_lvt 4    0.7  2 VM   IN   DN   flip}
+    {nfet_01v8     1    0.15 1 VSS  IN   CLKB flip}  {pfet_01v8_lvt 4    0.35 12 VM   IN   DN   flip}
+    slot                                             $mid_cap_slot
     {nfet_01v8     1    0.15 1 VSS  DN   CLKB flip}  -
+    {nfet_01v8     1    0.15 1 VSS  CLKD CLKB}       {pfet_01v8     2    0.15 1 VDD  CLKD CLKB}
+    {nfet_01v8     0.64 0.15 1 VSS  CLKB CLKC}       {pfet_01v8     1.28 0.15 1 VDD  CLKB CLKC}
+    -                                                {pfet_01v8     4    0.15 1 VDD  VMS  RDY}
+    {nfet_01v8     2    0.15 1 VSS  LVG  ENB}        {pfet_01v8     2    0.5  1 VM   VMS  ENB}
+    {nfet_01v8     0.42 4    1 VSS  DN1  CLKD}       {pfet_01v8     1    0.15 1 VDD  DN1  CLKD}
+    slot                                             $delay_slot
+    {nfet_01v8     0.84 0.15 1 E1   ENB  CLKD}       {pfet_01v8     0.84 0.15 1 VDD  ENB  CLKD}
+    {nfet_01v8     0.84 0.15 1 VSS  E1   DL4}        {pfet_01v8     0.84 0.15 1 VDD  ENB  DL4}
+    {nfet_01v8     0.42 1    1 DLM  DL4  DN1}        {pfet_01v8     1.5  1    1 VDD  DL4  DN1}
+    {nfet_01v8     0.84 0.15 1 VSS  DLM  LV}         {pfet_01v8     1    0.15 1 VDD  DL4  LV}
+    -                                                {pfet_01v8     0.42 0.15 1 VDD  LV   CLKD}
+    {nfet_01v8     1    0.15 1 LV1  LV   DP}         -
+    {nfet_01v8     1    0.15 1 LVG  LV1  DN}         -
+    {nfet_01v8     1    0.15 1 LVG  LV2  DP   flip}  -
+    {nfet_01v8     1    0.15 1 LV2  LV   DN   flip}  -
+    {nfet_01v8     1    0.15 1 VSS  TEN  DL4}        {pfet_01v8     2    0.15 1 TS   TEN  DL4}
     {nfet_01v8     1    0.15 1 VSS  TEN  CLKB}       {pfet_01v8     2    0.15 1 VDD  TS   CLKB}
-    {nfet_01v8     1    0.15 1 VSS  TEN  RDY}        {pfet_01v8     2    0.15 1 TS   TEN  RDY}
     {nfet_01v8     1    0.15 1 VSS  TENB TEN}        {pfet_01v8     2    0.15 1 VDD  TENB TEN}
     {nfet_01v8     1    0.15 1 F1   RFB  TENB}       {pfet_01v8     1    0.15 1 VDD  RFB  TENB}
     {nfet_01v8     1    0.15 1 VSS  F1   CLKB}       {pfet_01v8     1    0.15 1 VDD  RFB  CLKB}
+    slot                                             2.0
 }]
 set cmp_tracks {
-    {CLKC DL4 FORCE TS F1}
-    {DN1 E1 R1 TEN}
-    {R2}
-    {ENB VM RFB}
-    {TENB}
+    {CLKC FORCE LVG F1}
+    {DN1 R1 TEN}
+    {R2 E1 LV1}
+    {VM LV2}
+    {DLM TENB}
     {RDY}
     {VDD}
-    {X OUTP Y OUTN}
+    {X OUTP Y OUTN LV}
     {VDD}
-    {A}
+    {A DL4 RFB}
     {VDD}
-    {B}
+    {B VMS TS}
     {VDD}
-    {IP IN}
+    {IP IN ENB}
     {VDD}
     {CLKB}
+    {VDD}
     {CLKD}
     {VDD}
     {DP}
@@ -683,24 +725,39 @@ foreach net {R1 R2 RDY CLKD} {
 }
 
 # ------------------------------------------------------------------------------
-# Latch timing capacitor
+# Slot capacitors
 # ------------------------------------------------------------------------------
-# The MIM sits in the slot between the two delay columns, with its plate on
-# the VSS rail and its top plate dropped straight onto the DN1 track. The
-# landing is kept 1.2 um clear of the plate (capm.2b).
-set x [expr {[lindex [dict get $logic slots] 0] + $delay_slot / 2.0}]
-set y_track [dict get $logic track DN1]
-set plate_top [expr {$y_track - 1.6}]
-set y [expr {$plate_top - 0.5 - $delay_size / 2.0}]
-set edge [expr {$delay_size / 2.0 + 0.5}]
-rect m3 [expr {$x - $edge}] -0.3 [expr {$x + $edge}] $plate_top
-square mimcap $x $y $delay_size
-square mimcc $x $y 0.72
-vline m4 $x [expr {$y - 0.6}] $y_track 0.8
-via3 $x $y_track
-square m3 $x $y_track 0.6
-stack12 $x $y_track
-stack12 $x 0
+# Each MIM sits in a slot of the strip, with its plate on the VSS rail and its
+# top plate carried up in metal4 to the track of its net, which is extended to
+# the landing. The landing is kept 1.2 um clear of the plate (capm.2b).
+proc slot_cap {strip net x size} {
+    set y_track [dict get $strip track $net]
+    set y [expr {0.3 + $size / 2.0}]
+    set edge [expr {$size / 2.0 + 0.5}]
+    set plate_top [expr {$y + $edge}]
+    if {$y_track - 0.3 - $plate_top < 1.2} { error "slot capacitor of $net lands too close to its plate" }
+    rect m3 [expr {$x - $edge}] -0.3 [expr {$x + $edge}] $plate_top
+    square mimcap $x $y $size
+    square mimcc $x $y 0.72
+    vline m4 $x [expr {$y - 0.6}] $y_track 0.8
+    via3 $x $y_track
+    square m3 $x $y_track 0.6
+    stack12 $x $y_track
+    stack12 $x 0
+    set from [dict get $strip from $net]
+    set to [dict get $strip to $net]
+    if {$x < $from} { hline m1 [expr {$x - 0.3}] $from $y_track 0.3 }
+    if {$x > $to} { hline m1 $to [expr {$x + 0.3}] $y_track 0.3 }
+}
+lassign [dict get $logic slots] ip_slot in_slot delay_x
+slot_cap $logic DN1 [expr {$delay_x + $delay_slot / 2.0}] $delay_size
+
+# The middle stage's capacitors flank the latch at mirror positions.
+set ip_x [expr {$ip_slot + $mid_cap_slot / 2.0}]
+set in_x [expr {$in_slot + $mid_cap_slot / 2.0}]
+if {abs($ip_x + $in_x - 2 * $axis) > 0.01} { error "middle stage capacitors are not mirror images" }
+slot_cap $logic IP $ip_x $mid_cap_size
+slot_cap $logic IN $in_x $mid_cap_size
 
 # ------------------------------------------------------------------------------
 # Comparator refresh units
@@ -717,7 +774,12 @@ set refresh_dev(1) $refresh_dev(0)
 set refresh_dev(2) [device nfet_01v8 7.24 2.5 1]
 load leons_cmp
 set unit_pitch [expr {2 * [outline $refresh_dev(2)] + 0.5}]
-set refresh_x0 [expr {$logic_mid - [llength $refresh_units] * $unit_pitch / 2.0}]
+set reach_left [expr {max([outline [device pfet_01v8 1 0.15 1]], 1.5) + 0.2}]
+set tail_x0 [expr {$logic_mid + 1.3 - $reach_left}]
+
+# The array is moved towards the right end, where TENB and RFB come up, as far
+# as it still passes under the start of the tail switches' strip.
+set refresh_x0 [expr {min([dict get $logic x1] - [llength $refresh_units] * $unit_pitch, $tail_x0 - 1.5)}]
 set refresh_base [expr {[dict get $logic vdd] + 1.4}]
 set y [expr {$refresh_base + 2 * [field $refresh_dev(2) half_height] + 0.8}]
 foreach row {T2 T1 T0 RF RFB} {
@@ -802,8 +864,6 @@ set cmp_tail {
     - {pfet_01v8 4 0.15 1 S2 T2 TENB}
 }
 set tail_tracks {{TENB} {T2} {S2} {S1 T1} {S0 T0}}
-set reach_left [expr {max([outline [device pfet_01v8 1 0.15 1]], 1.5) + 0.2}]
-set tail_x0 [expr {$logic_mid + 1.3 - $reach_left}]
 set tail [logic_strip leons_cmp $tail_x0 [expr {$refresh_track(TENB) + 1.4}] $cmp_tail $tail_tracks]
 
 # ------------------------------------------------------------------------------
@@ -996,6 +1056,9 @@ foreach side {-1 1} net {DP DN} {
 # ------------------------------------------------------------------------------
 # Metal3 verticals beyond both ends join the blocks: drains, sources and
 # inputs of the pairs, tails to their capacitors, tail controls to the tails.
+# TENB and RFB are kept apart, because both switch at the start of a decision.
+# TENB also stays off the fifth place, which gave DN 0.8 fF of it and a kick at
+# the enable.
 set outer_left [expr {min($pair_x0, 0)}]
 set outer_right [expr {max($pair_x1, [dict get $logic x1], $cap_x1)}]
 set k 0
@@ -1004,7 +1067,7 @@ foreach net {DP INP V1P V2P S2} {
     incr k
 }
 set k 0
-foreach net {DN INN V1N V2N T0 T1 T2 TENB RFB} {
+foreach net {DN INN V1N V2N T0 T1 TENB T2 RFB} {
     set vertical($net) [expr {$outer_right + 0.8 + $k * 0.8}]
     incr k
 }
@@ -1083,11 +1146,18 @@ foreach net {T0 T1 T2} {
 foreach net {TENB RFB} {
     set x $vertical($net)
     set y1 [tap_track $net $logic]
-    if {$net eq "TENB"} { set y2 [tap_track $net $tail] } else { set y2 $refresh_track($net) }
-    vline m3 $x $y1 $y2 0.4
+    vline m3 $x $y1 $refresh_track($net) 0.4
     hline m1 [expr {$refresh_x0 + 0.5}] [expr {$x + 0.2}] $refresh_track($net) 0.3
     stack12 $x $refresh_track($net)
 }
+
+# The tail switches take TENB from the refresh track just below their strip.
+set x [expr {[dict get $tail from TENB] - 0.6}]
+set y [dict get $tail track TENB]
+hline m1 [expr {$x - 0.15}] [dict get $tail from TENB] $y 0.3
+via1 $x $y
+vline m2 $x $refresh_track(TENB) $y 0.3
+via1 $x $refresh_track(TENB)
 
 # ------------------------------------------------------------------------------
 # Comparator supplies

@@ -46,7 +46,7 @@ are the rows that the extracted core misses, as listed in `signoff/pending`.
 | core_gain2 | 11.4 to 12.6 | 12.441 (ss_1v62_m20, sample 1 of 3), 11.963 at least | met | extracted | cmp_gain, signoff/core.toml |
 | b1 | 0.72 to 0.78 | 0.7485 (ff_1v98_85), 0.7501 at most | met | extracted | integ |
 | b2 | 0.72 to 0.78 | 0.7511 (ff_1v98_85), 0.7495 at least | met | extracted | integ |
-| noise | at most 600 uV | 10356 uV (ff_1v98_85), 1237 uV at ss_1v62_m20, 1134 uV at tt_1v80_27, a .noise estimate of every stage | pending | extracted | cmp_noise, `signoff sim` |
+| noise | at most 600 uV | 826 uV (ff_1v98_85), 588 uV at ss_1v62_m20, 547 uV at tt_1v80_27, a .noise estimate of every stage | pending | extracted | cmp_noise |
 | conv_time | at most 400 ns | 276.1 ns (ss_1v62_m20) | met | extracted | conv |
 | power | at most 80 uW | 68.5 uW (tt_1v80_27), without the logic | met, logic open | extracted | conv |
 | function_tt | at most 0.5 LSB | 0.057 LSB (tt_1v80_27) | met | extracted | conv |
@@ -70,14 +70,23 @@ are the rows that the extracted core misses, as listed in `signoff/pending`.
 | duty10_flags, duty90_flags (own) | 0 | 0 (every corner) | met | extracted | duty10, duty90 |
 | duty10_codes, duty90_codes (own) | at most 3.5 LSB | 1.56 LSB (tt_1v80_27), 1.42 LSB at ff_1v98_85 and ss_1v62_m20 | met | extracted | duty10, duty90 |
 
-The comparator spends 4.17 pJ a decision at tt_1v80_27 on the extracted core
-(``cmp_noise.e_pj``; 2.63 pJ at ss_1v62_m20 and 6.07 pJ at ff_1v98_85), against
-the architecture's budget of 2.5 pJ; the schematic core spent 2.73 pJ at
-tt_1v80_27 in its own cmp_noise run. The wiring of its logic nodes adds about
-0.8 pJ, and the latch as redrawn (tracks between VDD shields, RDY's NAND drawn
-twice) 0.19 pJ more (design failures, section 3.12). The miss is listed as
-comparator-energy. A decision takes 10.5 ns from CLKC at tt_1v80_27, 15.5 ns at
-ss_1v62_m20 and 8.2 ns at ff_1v98_85 (``cmp_noise.tdec_ns``).
+The comparator spends 4.44 pJ a decision at tt_1v80_27 on the extracted core
+(``cmp_noise.e_pj``; 2.89 pJ at ss_1v62_m20 and 5.80 pJ at ff_1v98_85), against
+the architecture's budget of 2.5 pJ. The wiring of its logic nodes adds about
+0.8 pJ (design failures, section 3.12), and the middle stage sized for the noise
+row 0.23 pJ (section 3.15). The miss is listed as comparator-energy. A decision
+takes 14.6 ns from CLKC at tt_1v80_27, 22.9 ns at ss_1v62_m20 and 7.4 ns at
+ff_1v98_85 (``cmp_noise.tdec_ns``).
+
+The noise row is estimated stage by stage. cmp_noise freezes the
+preamplifier, the middle stage and the latch's input pair each at its own
+operating point, takes the kT/C of the resets of DP, DN, IP and IN, and refers
+each to the residue through the gains measured in the same run. The residue
+pair is one unit of the preamplifier's sixteen, so the residue reaches DP - DN
+with a gain of 0.38 to 0.53 only. The row is met at tt_1v80_27 and ss_1v62_m20
+and missed at ff_1v98_85, where the preamplifier and the reset of DP and DN
+alone give 589 uV, after three recorded attempts (design failures, section
+3.15).
 
 The power row passes on its figure, but the logic's own power is still to be
 added from the flow report, so it is kept open in the pending list.
@@ -115,11 +124,12 @@ extraction of the core (`layout/extract.toml`) with its parallel units merged
 into one instance with mult and m each by `tools/merge_parallel.py`, which
 keeps every wiring capacitor and the kit's mismatch scaling. Signoff matches
 that netlist to the schematic again before any bench runs. The core measures
-132.2 um x 271.6 um (35,900 um2, `leons_core.area_um2`). The input pairs are
+188.8 um x 272.2 um (51,387 um2, `leons_core.area_um2`). The input pairs are
 interdigitated about a common centre, with the residue pair in the middle and
 dummies at both ends. The latch and the middle stage are drawn as a mirror
-image, with each of A, B, IP and IN on a metal1 track between two VDD shields
-and RDY's NMOS stack drawn twice in opposite order. C1 and C2
+image between the MIMs of IP and IN, with each of A, B, IP and IN on a metal1
+track between two VDD shields and RDY's NMOS stack drawn twice in opposite
+order. C1 and C2
 are unit arrays with P and N interleaved inside a ring of dummy units, and
 TOPP and TOPN, V1P and V1N, and V2P and V2N are routed as mirror images.
 Extraction adds about 270 fF to V1 and 305 fF to V2, and C1 and C2 have 195
