@@ -237,9 +237,10 @@ listed in ``signoff/pending``.
        with both integrators near 0 V and no reset to help.
      - Row startup at every corner (design failures, section 3.14).
    * - DR22
-     - The noise row counted the preamplifier alone, while later stages reach
-       the residue through a gain of 0.07 to 0.5.
+     - Noise counted the preamplifier alone, while later stages reach the
+       residue through gains of 0.07 to 0.5.
      - serious
-     - Every stage and both resets in cmp_noise, a quieter middle stage and
-       an earlier enable.
-     - Row noise, pending at ff_1v98_85 (design failures, section 3.15).
+     - Every stage in cmp_noise, a quieter middle stage, a level-triggered
+       enable.
+     - Row noise, pending at ff_1v98_85; startup pending at ss_1v62_m20
+       (design failures, 3.15, 3.16).

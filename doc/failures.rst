@@ -623,6 +623,37 @@ shapes comparator noise by its NTF, whose in-band gain is about 1/16, so
 826 uV adds about 9 uV in the band against the 78 uV of every source in the
 architecture's noise budget.
 
+3.16 Start-up missed at ss_1v62_m20 with the level trigger
+---------------------------------------------------------
+
+In the start-up bench (V1 and V2 pulled to 0 V after the first conversion,
+-3 dBFS sine) the comparator of section 3.15 gave no valid code within the
+bench's 22 conversions at ss_1v62_m20, against 13 before it. While the common
+modes of V1 and V2 climbed back (V2's reached 0.88 V after 20 conversions),
+the loop fell into the orbit of codes 0 and 63 that an overload leaves, with
+V1's differential up to 148 mV. At tt_1v80_27 and ff_1v98_85 the row reads 0
+(``.ci/run`` on b1e3161). Runs of the start-up bench at ss_1v62_m20 on
+variants of the extracted core, each edited alike in the schematic:
+
+- Level trigger removed, tails opened at the fixed delay's enable: 12, but
+  the gain from the residue to DP - DN fell to 0.029 at ff_1v98_85, where DP
+  and DN again ran into the tails before the enable.
+- Tails opened at RDY as before, with the level trigger: 22, and 22 with the
+  trigger removed as well.
+- Drawn: the trigger allowed to act only once an inverter of high threshold
+  on the delay node has switched. With the gate at about two thirds of the
+  fixed delay the row read 12, but the gain at ff_1v98_85 fell to 0.050. With
+  the gate earlier (two sizings of the inverter) the row read 22 and the gain
+  at ff_1v98_85 0.30 to 0.32, and the energy at tt_1v80_27 rose to 4.62 to
+  4.69 pJ.
+
+No enable timing tried gives both the gain at ff_1v98_85 and the recovery at
+ss_1v62_m20 after this disturbance. The comparator of section 3.15 is kept,
+because the noise row is a row of the specification, and the start-up row
+stands in the pending list. The orbit's codes of 0 and 63 are the condition
+that the open item overload must handle; whether a recovery from it meets the
+start-up row has not been run.
+
 4. Clock generator and logic
 ============================
 

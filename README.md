@@ -64,7 +64,7 @@ are the rows that the extracted core misses, as listed in `signoff/pending`.
 | trk_gap (own) | at least 1 ns | 1.75 ns (ff_1v98_85) | met | extracted | conv |
 | force_timeout (own) | 10 to 30 ns | 12.3 to 29.4 ns (ff_1v98_85, ss_1v62_m20) | met | schematic | clkgen_force |
 | force_release (own) | at most 1 ns | 0.23 ns (ss_1v62_m20) | met | schematic | clkgen_force |
-| startup (own) | at most 20 conversions | 15 (ff_1v98_85), 13 at ss_1v62_m20, 9 at tt_1v80_27, with V1 = V2 = 0 V at the second conversion | met | extracted | startup |
+| startup (own) | at most 20 conversions | 22 (ss_1v62_m20), no valid code in the bench's 22 conversions; 0 at tt_1v80_27 and ff_1v98_85 | pending | extracted | startup |
 | meta_complete (own) | at least 3 | 3 (every corner) | met | extracted | metastability |
 | meta_flag (own) | at least 1 | 0 | pending | extracted | metastability |
 | duty10_flags, duty90_flags (own) | 0 | 0 (every corner) | met | extracted | duty10, duty90 |
