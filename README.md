@@ -210,9 +210,9 @@ matplotlib for the plot tool.
 
 The full scale is 1.2 Vpp differential about VCM, so each input stays within
 0.6 V to 1.2 V. An input beyond full scale overloads the noise-shaping loop.
-Once the input has returned, codes can be wrong with FLAG low for several
-conversions, so keep the input within full scale, or pulse RST_N after an
-overload (open item overload).
+Once the input has returned, codes can stay wrong with FLAG low until RST_N is
+pulsed, so keep the input within full scale, or pulse RST_N after an overload
+(open item overload).
 
 ### Reset and wake-up
 
@@ -225,8 +225,10 @@ near VDD), and the converter benches give the first CLK rise 400 ns after
 RST_N rises. A CLK rise within the warm-up ends it early, and the first
 conversions may then be wrong without FLAG (open item early-clk). The tails
 leak towards VDD while the clock is stopped, so pulse RST_N after a pause
-before converting again (open item tail-rest). From V1 = V2 = 0 V the codes are
-valid within the number of conversions that the startup row gives.
+before converting again (open item tail-rest). From V1 = V2 = 0 V the codes were
+valid from the first conversion at tt_1v80_27 and ff_1v98_85, but none was
+valid within 22 conversions at ss_1v62_m20, so pulse RST_N after anything that
+upsets V1 and V2.
 
 ## Repository
 
