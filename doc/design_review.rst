@@ -244,3 +244,9 @@ listed in ``signoff/pending``.
        enable.
      - Row noise, pending at ff_1v98_85; startup pending at ss_1v62_m20
        (design failures, 3.15, 3.16).
+   * - DR23
+     - The README's figures and warm-up times described the comparator before
+       DR22, and it promised recoveries that no bench showed.
+     - minor
+     - Figures retaken from one ``.ci/run``; recovery stated as seen.
+     - That run (README, Run times).

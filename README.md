@@ -30,10 +30,11 @@ digitizes multiplexed biopotential and PPG channels on a wearable sensor hub.
 ## Results
 
 The table below holds every row of the specification and the rows of the
-project's own. Each figure comes from the run of `.ci/run` described under
-"Run times", which ran every bench named at the specification's three corners
-on one thread a run, with the core (comparator, C1, C2 and their switches)
-extracted from its layout and the other blocks as schematics. The worst corner
+project's own. Each figure comes from one run of `.ci/run` on a clean clone
+of 018369d, described under "Run times", which ran every bench named at the
+specification's three corners on one thread a run, with the core (comparator,
+C1, C2 and their switches) extracted from its layout and the other blocks as
+schematics. The worst corner
 is named with each figure. The model, logic and flow rows are pending, and so
 are the rows that the extracted core misses, as listed in `signoff/pending`.
 
@@ -41,23 +42,23 @@ are the rows that the extracted core misses, as listed in `signoff/pending`.
 |---|---|---|---|---|---|
 | sndr | at least 64 dB | none | pending | model | model not built |
 | sfdr | at least 68 dB | none | pending | model | model not built |
-| gain1 | 2.85 to 3.15 | 3.142 (ss_1v62_m20, sample 1 of 3), 3.027 at least | met | extracted | cmp_gain |
-| gain2 | 11.4 to 12.6 | 12.451 (ss_1v62_m20, sample 1 of 3), 11.953 at least | met | extracted | cmp_gain |
-| core_gain2 | 11.4 to 12.6 | 12.441 (ss_1v62_m20, sample 1 of 3), 11.963 at least | met | extracted | cmp_gain, signoff/core.toml |
-| b1 | 0.72 to 0.78 | 0.7485 (ff_1v98_85), 0.7501 at most | met | extracted | integ |
-| b2 | 0.72 to 0.78 | 0.7511 (ff_1v98_85), 0.7495 at least | met | extracted | integ |
-| noise | at most 600 uV | 826 uV (ff_1v98_85), 588 uV at ss_1v62_m20, 547 uV at tt_1v80_27, a .noise estimate of every stage | pending | extracted | cmp_noise |
-| conv_time | at most 400 ns | 276.1 ns (ss_1v62_m20) | met | extracted | conv |
-| power | at most 80 uW | 68.5 uW (tt_1v80_27), without the logic | met, logic open | extracted | conv |
-| function_tt | at most 0.5 LSB | 0.057 LSB (tt_1v80_27) | met | extracted | conv |
-| function | at most 0.5 LSB | 0.090 LSB (ff_1v98_85) | met | extracted | conv |
+| gain1 | 2.85 to 3.15 | 3.091 (ss_1v62_m20, sample 3 of 3), 3.020 at least | met | extracted | cmp_gain |
+| gain2 | 11.4 to 12.6 | 12.344 (ss_1v62_m20, sample 3 of 3), 11.816 at least | met | extracted | cmp_gain |
+| core_gain2 | 11.4 to 12.6 | 12.344 (ss_1v62_m20, sample 3 of 3), 11.816 at least | met | extracted | cmp_gain, signoff/core.toml |
+| b1 | 0.72 to 0.78 | 0.7474 (ff_1v98_85), 0.7493 at most | met | extracted | integ |
+| b2 | 0.72 to 0.78 | 0.7487 (tt_1v80_27), 0.7500 at most | met | extracted | integ |
+| noise | at most 600 uV | 826.5 uV (ff_1v98_85), 588 uV at ss_1v62_m20, 547 uV at tt_1v80_27, a .noise estimate of every stage | pending | extracted | cmp_noise |
+| conv_time | at most 400 ns | 317.9 ns (ss_1v62_m20) | met | extracted | conv |
+| power | at most 80 uW | 71.7 uW (tt_1v80_27), without the logic | met, logic open | extracted | conv |
+| function_tt | at most 0.5 LSB | 0.038 LSB (tt_1v80_27) | met | extracted | conv |
+| function | at most 0.5 LSB | 0.049 LSB (ff_1v98_85) | met | extracted | conv |
 | agree | at most 0.25 LSB | none | pending | model | model not built |
 | logic_bench, logic_reset | 0 | none | pending | | not built |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | pending | | not built |
-| share_b1 (own) | 0.72 to 0.78 | 0.7567 (ff_1v98_85), 0.7472 at least | met | extracted | conv |
-| share_b2 (own) | 0.72 to 0.78 | 0.7661 (ff_1v98_85), 0.7541 at least | met | extracted | conv |
-| decisions (own) | 0 misses | 15 (ff_1v98_85), 7 at ss_1v62_m20, 0 at tt_1v80_27 | pending | extracted | conv |
-| v1_cm, v2_cm (own) | -8 to 8 mV | 2.49 and 2.58 mV (ff_1v98_85), -1.71 and -1.82 mV at ss_1v62_m20 | met | extracted | conv |
+| share_b1 (own) | 0.72 to 0.78 | 0.7410 (ff_1v98_85), 0.7478 at most | met | extracted | conv |
+| share_b2 (own) | 0.72 to 0.78 | 0.7672 (ff_1v98_85), 0.7536 at least | met | extracted | conv |
+| decisions (own) | 0 misses | 12 (ff_1v98_85), 4 at ss_1v62_m20, 2 at tt_1v80_27 | pending | extracted | conv |
+| v1_cm, v2_cm (own) | -8 to 8 mV | 2.45 and 2.43 mV (ff_1v98_85), -1.72 and -2.07 mV at ss_1v62_m20 | met | extracted | conv |
 | warm_up (own) | 10 CLKC rises | 10 (every corner) | met | extracted | conv |
 | warm_up_tails (own) | 10 CLKC rises | 10 (every corner), from all three tails at 0 V | met | extracted | startup |
 | idle_decisions (own) | 0 | 0 (every corner) | met | extracted | conv |
@@ -68,15 +69,15 @@ are the rows that the extracted core misses, as listed in `signoff/pending`.
 | meta_complete (own) | at least 3 | 3 (every corner) | met | extracted | metastability |
 | meta_flag (own) | at least 1 | 0 | pending | extracted | metastability |
 | duty10_flags, duty90_flags (own) | 0 | 0 (every corner) | met | extracted | duty10, duty90 |
-| duty10_codes, duty90_codes (own) | at most 3.5 LSB | 1.56 LSB (tt_1v80_27), 1.42 LSB at ff_1v98_85 and ss_1v62_m20 | met | extracted | duty10, duty90 |
+| duty10_codes, duty90_codes (own) | at most 3.5 LSB | 0.91 LSB (ss_1v62_m20), 0.50 LSB at tt_1v80_27 and 0.49 LSB at ff_1v98_85 | met | extracted | duty10, duty90 |
 
-The comparator spends 4.44 pJ a decision at tt_1v80_27 on the extracted core
-(``cmp_noise.e_pj``; 2.89 pJ at ss_1v62_m20 and 5.80 pJ at ff_1v98_85), against
-the architecture's budget of 2.5 pJ. The wiring of its logic nodes adds about
-0.8 pJ (design failures, section 3.12), and the middle stage sized for the noise
-row 0.23 pJ (section 3.15). The miss is listed as comparator-energy. A decision
-takes 14.6 ns from CLKC at tt_1v80_27, 22.9 ns at ss_1v62_m20 and 7.4 ns at
-ff_1v98_85 (``cmp_noise.tdec_ns``).
+In the same run the comparator spent 4.44 pJ a decision at tt_1v80_27 on the
+extracted core (``cmp_noise.e_pj``; 2.89 pJ at ss_1v62_m20 and 5.80 pJ at
+ff_1v98_85), against the architecture's budget of 2.5 pJ. The wiring of its
+logic nodes adds about 0.8 pJ (design failures, section 3.12), and the middle
+stage sized for the noise row 0.23 pJ (section 3.15). The miss is listed as
+comparator-energy. A decision takes 14.6 ns from CLKC at tt_1v80_27, 22.9 ns at
+ss_1v62_m20 and 7.4 ns at ff_1v98_85 (``cmp_noise.tdec_ns``).
 
 The noise row is estimated stage by stage. cmp_noise freezes the
 preamplifier, the middle stage and the latch's input pair each at its own
@@ -103,12 +104,10 @@ until the codes are valid from there (design failures, section 3.14).
 The decisions row, of the project's own, is missed on the extracted core and
 stands in the pending list. The extracted comparator trips a few millivolts of
 top + 3 V1 + 12 V2 from zero, which the loop carries on its integrators but the
-row counts: with mismatch off the core alone trips 2.9 mV from zero at
-ff_1v98_85, 1.4 mV at tt_1v80_27 and 5.7 mV at ss_1v62_m20, against 0.2 mV for
-the schematic core at ff_1v98_85. The latch follows two stages of low gain and
-the residue pair is a sixteenth of the preamplifier, so 0.1 fF between mirror
-nodes of the latch moves the threshold by about 10 mV. Three layout attempts
-brought those differences to 0.05 fF at most (design failures, section 3.13).
+row counts. The residue pair is a sixteenth of the preamplifier, so small
+differences of wiring capacitance between mirror nodes of the latch move the
+threshold; three layout attempts brought them to 0.05 fF at most (design
+failures, section 3.13).
 
 ### The core's layout
 
@@ -129,19 +128,19 @@ interdigitated about a common centre, with the residue pair in the middle and
 dummies at both ends. The latch and the middle stage are drawn as a mirror
 image between the MIMs of IP and IN, with each of A, B, IP and IN on a metal1
 track between two VDD shields and RDY's NMOS stack drawn twice in opposite
-order. C1 and C2
-are unit arrays with P and N interleaved inside a ring of dummy units, and
-TOPP and TOPN, V1P and V1N, and V2P and V2N are routed as mirror images.
-Extraction adds about 270 fF to V1 and 305 fF to V2, and C1 and C2 have 195
-and 188 units so that b1 and b2 sit at 0.750 at tt_1v80_27 on the extracted
-core.
+order. C1 and C2 are unit arrays with P and N interleaved inside a ring of
+dummy units, and TOPP and TOPN, V1P and V1N, and V2P and V2N are routed as
+mirror images. Extraction adds about 270 fF to V1 and 305 fF to V2, and C1 and
+C2 have 195 and 188 units so that b1 and b2 sit near 0.75 on the extracted
+core (0.749 each at tt_1v80_27 in the run that the Results name).
 
 Two planted faults are [[fault]] entries of `signoff/core.toml`, each a patch
 in `tests/faults/`: a refresh unit of the second pair left out in schematic and
 layout alike, and the residue pair's refresh node strapped in metal3 over the
 RFB line, which LVS passes. Both must fail core_gain2, and both did in the
-run of `.ci/run` below: with the refresh unit left out g2 read 11.11 to 11.36
-(9 of 9 runs outside the row), and with the strap 10.81 to 11.21 (9 of 9).
+run that the Results name: with the refresh unit left out g2 read 11.123 to
+11.426 (8 of 9 runs outside the row), and with the strap 10.771 to 11.143
+(9 of 9).
 
 ### Further runs outside CI
 
@@ -152,27 +151,29 @@ run of `.ci/run` below: with the refresh unit left out g2 read 11.11 to 11.36
 
 ### Run times
 
-`.ci/run` on a clean clone of 1bbdcd2, with an empty HOME, took 4,708 s on
-this machine with no other run of this project alongside, exited 0 and gave
-the figures above.
-`signoff/core.toml` ended in SIGNOFF PASS, with core_gain2 from 11.963 to
-12.441 and both planted faults caught (refresh_unit_missing at 11.11 to 11.36,
-rf0_strap at 10.81 to 11.21, 9 of 9 values outside the row each).
-`signoff/leons.toml` ended in SIGNOFF OPEN: 25 of its 35 rows met, and the 10
+That run of `.ci/run`, with an empty HOME, took 6,651 s on this machine with
+no other run of this project alongside, and exited 0.
+`signoff/core.toml` ended in SIGNOFF PASS, with core_gain2 from 11.816 to
+12.344 and both planted faults caught (refresh_unit_missing at 11.123 to
+11.426, 8 of 9 values outside the row; rf0_strap at 10.771 to 11.143, 9 of 9).
+`signoff/leons.toml` ended in SIGNOFF OPEN: 23 of its 35 rows met, and the 12
 missed or not measured all on the pending list (sndr, sfdr, agree, the logic
-and flow rows, decisions and meta_flag). The
-three conv runs, one a corner, set CI's time: they started 5 minutes in and
-took 72 to 73 minutes (the run on 7cdd7f6 took about 60). This exceeds the 30 minutes that the specification aims at
+and flow rows, noise, decisions, startup and meta_flag). The cmp_noise run at
+ff_1v98_85 set CI's time: it started 4 minutes in and took 106 minutes, against
+55 and 56 minutes at tt_1v80_27 and ss_1v62_m20 and 65 to 68 minutes for the
+three conv runs. This exceeds the 30 minutes that the specification aims at
 for CI.
 
 Each bench runs on one ngspice thread. Since the machine is shared, the conv
 deck's run time is given against the first cut's deck, run side by side on the
-same machine at the same corner. Over the first 20 conversions at tt_1v80_27
-it took 817 s against the first cut's 848 s, a ratio of 0.96 against the
-budget of 0.5, so the run time stays on the pending list (conv-runtime). The
-merge of the extracted core's parallel units gave most of that: the same 20
-conversions took 0.69 of the time with the core as Magic writes it, unit by
-unit, and one cmp_gain run 0.30. The trials are in the design failures,
+same machine at the same corner. These side-by-side runs were made before the
+comparator's middle stage was sized for noise and have not been repeated
+since. Over the first 20 conversions at tt_1v80_27 it took 817 s against the
+first cut's 848 s, a ratio of 0.96 against the budget of 0.5, so the run time
+stays on the pending list (conv-runtime). The merge of the extracted core's
+parallel units gave most of that: the same 20 conversions took 0.69 of the
+time with the core as Magic writes it, unit by unit, and one cmp_gain run
+0.30. The trials are in the design failures,
 section 5.
 
 | Bench | Corner | Wall time | Load |
@@ -219,16 +220,17 @@ pulsed, so keep the input within full scale, or pulse RST_N after an overload
 RST_N low resets the logic, opens S1 and S2 and returns V1 and V2 to VCM; the
 comparator rests. When RST_N rises the comparator makes 10 warm-up decisions
 while the input tracks, which sets its refreshed tails at their working level,
-and then rests; V1 and V2 stay at VCM until the first CLK rise. The warm-up took 173 ns at
-ff_1v98_85, 220 ns at tt_1v80_27 and 287 ns at ss_1v62_m20 (duty10, from tails
-near VDD), and the converter benches give the first CLK rise 400 ns after
-RST_N rises. A CLK rise within the warm-up ends it early, and the first
-conversions may then be wrong without FLAG (open item early-clk). The tails
-leak towards VDD while the clock is stopped, so pulse RST_N after a pause
-before converting again (open item tail-rest). From V1 = V2 = 0 V the codes were
-valid from the first conversion at tt_1v80_27 and ff_1v98_85, but none was
-valid within 22 conversions at ss_1v62_m20, so pulse RST_N after anything that
-upsets V1 and V2.
+and then rests; V1 and V2 stay at VCM until the first CLK rise. From the rise
+of RST_N to the end of the tenth warm-up decision the warm-up took 159 ns at
+ff_1v98_85, 237 ns at tt_1v80_27 and 364 ns at ss_1v62_m20 (duty10 in the run
+that the Results name, from tails near VDD), and the converter benches give
+the first CLK rise 400 ns after RST_N rises. A CLK rise within the warm-up
+ends it early, and the first conversions may then be wrong without FLAG (open
+item early-clk). The tails leak towards VDD while the clock is stopped, so
+pulse RST_N after a pause before converting again (open item tail-rest). From
+V1 = V2 = 0 V the codes were valid from the first conversion at tt_1v80_27 and
+ff_1v98_85, but none was valid within 22 conversions at ss_1v62_m20, so pulse
+RST_N after anything that upsets V1 and V2.
 
 ## Repository
 
